@@ -1,0 +1,48 @@
+# blucaldac top-level Makefile.
+#   make rtl-test   bench of the calibration logic (Icarus Verilog)
+#   make cosim      d_cosim library of the logic for ngspice (Verilator)
+#   make clean      remove build/
+# Everything is written under build/ (git-ignored). Needs no HOME.
+
+BUILD    ?= build
+IVERILOG ?= iverilog
+VVP      ?= vvp
+NGSPICE  ?= ngspice
+
+RTL      := rtl/bcd_cal.sv
+
+.PHONY: all rtl-test cosim clean
+all: rtl-test cosim
+
+# ---------------------------------------------------------------- logic bench
+# vvp -N: the bench's $stop on a failure exits with code 1.
+RTL_TB := $(BUILD)/rtl/tb_bcd_cal.vvp
+
+rtl-test: $(RTL_TB)
+	$(VVP) -N $(RTL_TB)
+
+$(RTL_TB): rtl/tb_bcd_cal.sv $(RTL)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ rtl/tb_bcd_cal.sv $(RTL)
+
+# ---------------------------------------------------------------- d_cosim
+# `ngspice vlnggen` names the library after the first argument ending in .v
+# (a .sv name gives the default verilated.so), so the source is copied to
+# bcd_cal.v; the top is bcd_cal_cosim (31-bit output words, see bcd_cal.sv).
+# vlnggen quits with status 0 on a failure: the library's existence is the
+# check. Verilator builds with its own flags (-Os) and make -j 1.
+COSIM_LIB := $(BUILD)/cosim/bcd_cal.so
+
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(RTL)
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	cp $(RTL) $(BUILD)/cosim/bcd_cal.v
+	cd $(BUILD)/cosim && $(NGSPICE) vlnggen -- --top-module bcd_cal_cosim \
+	  bcd_cal.v < /dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; \
+	  echo "cosim: $@ was not built"; exit 1; }
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,297 @@
+// bcd_cal: power-up calibration sequencer of blucaldac.
+//
+// Runs the sequence of architecture.md, "Calibration sequence": reference
+// search on TRIM_R against the binary group, then one search a MSB cell on
+// its TRIM_M against the reference, each search followed by its rounding
+// unit (RND), then normal enables and DONE. One comparison a CLKC cycle.
+//
+// Timing (interfaces.md, "Logic"): every output is a flop that changes on the
+// rising CLKC edge; CMP is sampled on the rising edge, i.e. the value the
+// comparator decided in the low phase just before it.
+//
+// Cycle count. E0 is the first rising CLKC edge with RST_N high; E(n) is the
+// n-th rising edge after it. With N comparisons a bit (N = 1 or 16):
+//   E0                      cells 15..22 enabled (step 2)
+//   E1 .. E16               16 wait cycles; no decision is used
+//   E17 .. E(16+7N)         TRIM_R decisions, N a bit, MSB first (step 3);
+//                           at E(16+7N) the last bit and RND[15] = 1 are set
+//                           and cell 0 is swapped in
+//   cell k, swapped in at S = E(16+7N+k(2+5N)): S+1, S+2 settle (2 cycles),
+//                           S+3 .. S+2+5N TRIM_M decisions; at S+2+5N the
+//                           last bit and RND[k] = 1 are set and cell k+1 (or,
+//                           after cell 14, normal operation with CAL = 0) is
+//                           swapped in
+//   16 cycles later         DONE = 1 (and ERR)
+// so DONE rises at E(16 + 7N + 15(2 + 5N) + 16): E144 at N = 1, E1374 at
+// N = 16, exactly the totals of the architecture (144 and 1374 cycles from
+// E0). The decision sampled at E(n) was made in the low phase of cycle n-1
+// (the cycle starting at E(n-1)), so each wait gives the new configuration
+// full cycles before the first decision that is used.
+//
+// RST_N asserts asynchronously at any time (step 1: "Reset may come at any
+// time, also mid-conversion"); its release is taken at the next rising edge,
+// so RST_N must be released with setup time to CLKC (no synchronizer inside:
+// one would move E0 and the plan counts from the first edge).
+
+// verilator lint_off DECLFILENAME
+module bcd_cal_core (
+  input  logic        clkc,
+  input  logic        rst_n,
+  input  logic        navg,     // 0: N = 1, 1: N = 16 comparisons a bit
+  input  logic        cmp,      // 1 when I(OUTP) < I(OUTN) (interfaces.md)
+  output logic        cal,
+  output logic [22:0] en,
+  output logic [74:0] trim_m,   // cell k: trim_m[5k+4:5k]
+  output logic [6:0]  trim_r,
+  output logic [15:0] rnd,
+  output logic        done,
+  output logic        err
+);
+
+  // Enable patterns (cell index of architecture.md, "Blocks": 0..14 MSB,
+  // 15 reference, 16..21 binary, 22 dummy).
+  localparam logic [22:0] EN_PARK = 23'h000000;
+  // architecture, Calibration sequence, steps 2-3: reference (to OUTN)
+  // against the binary group and the dummy (to OUTP)
+  localparam logic [22:0] EN_REF  = 23'h7F8000;
+  // architecture, Calibration sequence, step 5: MSB and binary cells on,
+  // reference and dummy parked
+  localparam logic [22:0] EN_NORM = 23'h3F7FFF;
+  // mid codes (architecture, Calibration sequence, step 1): 16 = 64 LSB
+  // for a MSB cell, 64 = 64 LSB for the reference (architecture, Budgets:
+  // trim rows). They are also the first SAR trial, so no extra cycle is
+  // needed to load it.
+  localparam logic [4:0]  TM_MID  = 5'd16;
+  localparam logic [6:0]  TR_MID  = 7'd64;
+
+  typedef enum logic [2:0] {
+    ST_RESET,   // step 1, held until the first rising edge after release
+    ST_WAIT,    // step 2: 16 cycles
+    ST_REFS,    // step 3: SAR on TRIM_R
+    ST_SETTLE,  // step 4: 2 cycles after the swap to cell k
+    ST_CELLS,   // step 4: SAR on cell k's TRIM_M
+    ST_FINAL,   // step 5: 16 cycles with CAL = 0
+    ST_DONE
+  } state_t;
+
+  state_t      st;
+  logic [3:0]  cnt;      // wait / settle cycles
+  logic [2:0]  bitn;     // bit under trial
+  logic [3:0]  rep;      // comparison index within the bit, 0..N-1
+  logic [4:0]  ones;     // CMP = 1 count within the bit, 0..16
+  logic [3:0]  kcell;    // k of step 4
+  logic        n16;      // NAVG latched at E0 (a change mid-search cannot
+                         // split a majority)
+
+  // Majority of this bit, counting the sample of this edge. N = 1: the
+  // sample itself. N = 16: more than 8 ones; a tie (8 of 16) counts as
+  // CMP = 0, the comparator's own polarity (architecture, Calibration
+  // sequence, "Majority at N = 16"), so it cancels like an offset.
+  logic [4:0] ones_now;
+  logic       last_rep;
+  logic       decision;
+  assign ones_now = ones + {4'd0, cmp};
+  assign last_rep = n16 ? (rep == 4'd15) : 1'b1;
+  assign decision = n16 ? (ones_now > 5'd8) : cmp;
+
+  // Search polarity (interfaces.md): step 3 keeps the trial TRIM_R bit on
+  // CMP = 0 (reference on OUTN still below the binary group on OUTP);
+  // step 4 keeps the trial TRIM_M bit on CMP = 1 (cell k on OUTP still below
+  // the reference). Both keep the largest code whose current stays below
+  // its target, and RND turns that truncation into rounding (DR1).
+  logic [6:0] tr_next;
+  logic [4:0] tm_cur, tm_next;
+  assign tm_cur = trim_m[5*kcell +: 5];
+
+  always_comb begin
+    tr_next = trim_r;
+    tr_next[bitn] = ~decision;
+    if (bitn != 3'd0) tr_next[bitn - 3'd1] = 1'b1;
+    tm_next = tm_cur;
+    tm_next[bitn] = decision;
+    if (bitn != 3'd0) tm_next[bitn - 3'd1] = 1'b1;
+  end
+
+  // ERR (DR12): a final code at 0 or full scale means a stuck comparator or
+  // a trim out of range; DONE still rises.
+  logic end_code;
+  always_comb begin
+    end_code = (trim_r == 7'd0) || (trim_r == 7'd127);
+    for (int k = 0; k < 15; k++)
+      if (trim_m[5*k +: 5] == 5'd0 || trim_m[5*k +: 5] == 5'd31)
+        end_code = 1'b1;
+  end
+
+  always_ff @(posedge clkc or negedge rst_n) begin
+    if (!rst_n) begin
+      // architecture, Calibration sequence, step 1: CAL = 1, all parked,
+      // mid codes, RND = 0, DONE = ERR = 0
+      st     <= ST_RESET;
+      cnt    <= 4'd0;
+      bitn   <= 3'd0;
+      rep    <= 4'd0;
+      ones   <= 5'd0;
+      kcell  <= 4'd0;
+      n16    <= 1'b0;
+      cal    <= 1'b1;
+      en     <= EN_PARK;
+      trim_m <= {15{TM_MID}};
+      trim_r <= TR_MID;
+      rnd    <= 16'd0;
+      done   <= 1'b0;
+      err    <= 1'b0;
+    end else begin
+      case (st)
+        ST_RESET: begin
+          // E0, architecture, Calibration sequence, step 2: enable now the
+          // configuration that step 3 compares, so the 16 cycles cover both
+          // bias start-up and its settling (DR4)
+          en  <= EN_REF;
+          n16 <= navg;
+          cnt <= 4'd0;
+          st  <= ST_WAIT;
+        end
+        ST_WAIT: begin
+          // E1..E16
+          if (cnt == 4'd15) begin
+            st   <= ST_REFS;
+            bitn <= 3'd6;
+            rep  <= 4'd0;
+            ones <= 5'd0;
+          end else cnt <= cnt + 4'd1;
+        end
+        ST_REFS: begin
+          if (!last_rep) begin
+            rep  <= rep + 4'd1;
+            ones <= ones_now;
+          end else begin
+            trim_r <= tr_next;
+            rep    <= 4'd0;
+            ones   <= 5'd0;
+            if (bitn != 3'd0) bitn <= bitn - 3'd1;
+            else begin
+              // step 3 done: rounding unit on only now (DR1), then
+              // architecture, Calibration sequence, step 4 for k = 0:
+              // binary group and dummy parked, cell 0 to OUTP, reference
+              // stays on OUTN
+              rnd[15] <= 1'b1;
+              kcell   <= 4'd0;
+              en      <= 23'h008001;
+              cnt     <= 4'd0;
+              st      <= ST_SETTLE;
+            end
+          end
+        end
+        ST_SETTLE: begin
+          // 2 cycles after each swap (DR4)
+          if (cnt == 4'd1) begin
+            st   <= ST_CELLS;
+            bitn <= 3'd4;
+            rep  <= 4'd0;
+            ones <= 5'd0;
+          end else cnt <= cnt + 4'd1;
+        end
+        ST_CELLS: begin
+          if (!last_rep) begin
+            rep  <= rep + 4'd1;
+            ones <= ones_now;
+          end else begin
+            trim_m[5*kcell +: 5] <= tm_next;
+            rep  <= 4'd0;
+            ones <= 5'd0;
+            if (bitn != 3'd0) bitn <= bitn - 3'd1;
+            else begin
+              rnd[kcell] <= 1'b1;  // DR1: after the search, not before
+              cnt        <= 4'd0;
+              if (kcell == 4'd14) begin
+                // architecture, Calibration sequence, step 5: normal
+                // operation; the bias recovers for 16 cycles (DR4)
+                cal <= 1'b0;
+                en  <= EN_NORM;
+                st  <= ST_FINAL;
+              end else begin
+                kcell <= kcell + 4'd1;
+                en    <= (23'h000001 << (kcell + 4'd1)) | 23'h008000;
+                st    <= ST_SETTLE;
+              end
+            end
+          end
+        end
+        ST_FINAL: begin
+          if (cnt == 4'd15) begin
+            done <= 1'b1;
+            err  <= end_code;
+            st   <= ST_DONE;
+          end else cnt <= cnt + 4'd1;
+        end
+        default: ;  // ST_DONE: hold until the next reset
+      endcase
+    end
+  end
+
+endmodule
+
+// Packed top of interfaces.md ("Logic"): din = {CMP, NAVG, RST_N, CLKC};
+// dout = {ERR, DONE, RND[15:0], TRIM_R[6:0], TRIM_M[74:0], EN[22:0], CAL}.
+module bcd_cal (
+  input  logic [3:0]   din,
+  output logic [123:0] dout
+);
+  logic        cal, done, err;
+  logic [22:0] en;
+  logic [74:0] trim_m;
+  logic [6:0]  trim_r;
+  logic [15:0] rnd;
+
+  bcd_cal_core u_core (
+    .clkc(din[0]), .rst_n(din[1]), .navg(din[2]), .cmp(din[3]),
+    .cal, .en, .trim_m, .trim_r, .rnd, .done, .err
+  );
+
+  assign dout = {err, done, rnd, trim_r, trim_m, en, cal};
+endmodule
+
+// Top for the d_cosim library only (Makefile, target cosim); the
+// macro VERILATOR is defined by that compiler alone, so synthesis and the Icarus
+// bench see bcd_cal as the only top. The shim that
+// `ngspice vlnggen` compiles in (verilator_shim.cpp, ngspice-45) takes no
+// wide port of Verilator (over 64 bits: VL_OUTW, a compile error) and reads
+// each output bit as (1 << i), an int, so a port wider than 31 bits loses
+// or garbles its top bits. dout is therefore split into four 31-bit words;
+// d_cosim lists the outputs word by word in declaration order, each word
+// MSB first, so the instance's output list is dout[123] down to dout[0] and
+// its input list din[3] down to din[0].
+// Start-up: the compiled model is two-state and starts with every flop at 0
+// and RST_N already low, so it sees no falling RST_N edge and would show
+// all-zero outputs (CAL = 0, trims 0) until the first clock. Here the
+// outputs show the reset state from the first evaluation, and the core is
+// held in reset through the first rising CLKC edge, where it takes that
+// state for real; from then on RST_N acts alone. So a bench must run CLKC
+// for at least one cycle before it releases RST_N. (d_cosim itself holds
+// every output at 0 at the operating point and first runs the model at the
+// first time step: the reset state reaches the nodes after its delay.)
+`ifdef VERILATOR
+module bcd_cal_cosim (
+  input  logic [3:0]  din,
+  output logic [30:0] dout3,    // dout[123:93]
+  output logic [30:0] dout2,    // dout[92:62]
+  output logic [30:0] dout1,    // dout[61:31]
+  output logic [30:0] dout0     // dout[30:0]
+);
+  // reset state of architecture.md, Calibration sequence, step 1, in the
+  // dout map: ERR, DONE, RND = 0, TRIM_R = 64, TRIM_M = 16, EN = 0, CAL = 1
+  localparam logic [123:0] DOUT_RESET =
+    {1'b0, 1'b0, 16'h0000, 7'd64, {15{5'd16}}, 23'h000000, 1'b1};
+
+  logic         armed;          // 0 until the first rising CLKC edge
+  logic [123:0] dout_core, dout;
+
+  always_ff @(posedge din[0]) armed <= 1'b1;
+
+  bcd_cal u_cal (.din({din[3], din[2], din[1] & armed, din[0]}),
+                 .dout(dout_core));
+
+  assign dout = armed ? dout_core : DOUT_RESET;
+  assign {dout3, dout2, dout1, dout0} = dout;
+endmodule
+`endif
