@@ -1,6 +1,11 @@
 # blucaldac top-level Makefile.
 #   make rtl-test   bench of the calibration logic (Icarus Verilog)
 #   make cosim      d_cosim library of the logic for ngspice (Verilator)
+#   make run        the main job: calibrate at tt, sweep all codes, print
+#                   INL/DNL and the trim codes (static bench, schematic)
+#   make test       everything CI runs: pytest, the logic bench, the whole
+#                   sign-off run (ends in SIGNOFF OPEN while rows are pending)
+#   make decks      regenerate benches/settle.sp and benches/power.sp
 #   make clean      remove build/
 # Everything is written under build/ (git-ignored). Needs no HOME.
 
@@ -11,7 +16,7 @@ NGSPICE  ?= ngspice
 
 RTL      := rtl/bcd_cal.sv
 
-.PHONY: all rtl-test cosim clean
+.PHONY: all rtl-test cosim clean run test pytest signoff decks
 all: rtl-test cosim
 
 # ---------------------------------------------------------------- logic bench
@@ -46,3 +51,22 @@ $(COSIM_LIB): $(RTL)
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------- main job
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+
+run: cosim
+	$(SIGNOFF) sim signoff/blucaldac.toml static --corner tt
+
+decks:
+	$(PYTHON) benches/make_decks.py
+
+# ---------------------------------------------------------------- tests
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	$(SIGNOFF) run signoff/blucaldac.toml
+
+test: pytest rtl-test signoff

@@ -1,5 +1,8 @@
-bcd_comparator bench: decision time and polarity at 0.5 LSB, CAL = 0 quiet
+bcd_comparator bench: decision time and polarity at 0.5 LSB, kick, CAL = 0 quiet, input capacitance
 .include $ROOT/cells/bcd_comparator.spice
+* Figures: tq_ns (falling CLKC edge to Q, worst of five decisions), q_wrong,
+* kick at the inputs (CAL = 1), supply current, CAL = 0 quiet window,
+* input capacitance.
 * Inputs: OUTP/OUTN as the comparator sees them in calibration: 200 ohm to a
 * source at a common mode of VDD - 25 mV, plus the 1 pF bench load of each
 * output. Differential +-0.39 mV (0.5 LSB at 200 ohm), sign alternating each
@@ -18,11 +21,32 @@ CP inp 0 1p
 CN inn 0 1p
 VCLKC clkc 0 PULSE({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 VCAL cal 0 PWL(0 {vdd} 600n {vdd} 600.2n 0)
-X1 inp inn clkc cal q vdd 0 bcd_comparator
+X1 inp inn clkc cal q vdd1 0 bcd_comparator
 CQ q 0 5f
-.save v(vdd) v(clkc) v(q) v(inp) v(inn) v(sp) v(sn) v(x1.op) v(x1.on) v(x1.dp) v(x1.dn) v(x1.cki) v(x1.src) v(x1.q1) v(x1.qn) v(x1.xp) v(x1.xn)
+* Input capacitance (.ac at 10 MHz, inputs at VDD - 25 mV, CLKC high): X2 in
+* calibration with INN held (single-ended), X3 in calibration driven
+* differentially (+-0.5), X4 with CAL = 0 (normal use) and INN held. While
+* the StrongARM evaluates, only the static preamp faces the inputs.
+VA2 a2p 0 DC {vdd - 0.025} AC 1
+VB2 a2n 0 DC {vdd - 0.025}
+X2 a2p a2n vdd vdd q2 vdd 0 bcd_comparator
+VA3 a3p 0 DC {vdd - 0.025} AC 0.5
+VB3 a3n 0 DC {vdd - 0.025} AC -0.5
+X3 a3p a3n vdd vdd q3 vdd 0 bcd_comparator
+VA4 a4p 0 DC {vdd - 0.025} AC 1
+VB4 a4n 0 DC {vdd - 0.025}
+X4 a4p a4n vdd 0 q4 vdd 0 bcd_comparator
+VDD1 vdd1 0 {vdd}
+.save i(va2) i(va3) i(va4) i(vdd1) v(x1.pp) v(x1.pn) v(vdd) v(clkc) v(q) v(inp) v(inn) v(sp) v(sn) v(x1.op) v(x1.on) v(x1.dp) v(x1.dn) v(x1.cki) v(x1.src) v(x1.q1) v(x1.qn) v(x1.xp) v(x1.xn)
 .control
 set num_threads=1
+ac lin 1 10e6 10e6
+let cin_cal1_ff = -1e15*imag(i(va2))/(2*pi*10e6)
+let cin_diff_ff = -1e15*imag(i(va3))/(2*pi*10e6*0.5)
+let cin_cal0_ff = -1e15*imag(i(va4))/(2*pi*10e6)
+echo "cin_cal1_ff = $&cin_cal1_ff"
+echo "cin_diff_ff = $&cin_diff_ff"
+echo "cin_cal0_ff = $&cin_cal0_ff"
 tran 10p 1000n
 * evaluate on a uniform 10 ps grid: index = t / 10 ps
 linearize
@@ -67,12 +91,34 @@ let kp = abs(v(inp) - v(sp))
 let kn = abs(v(inn) - v(sn))
 let cal1_kick_uv = 1e6*max(vecmax(kp[4000,59000]), vecmax(kn[4000,59000]))
 echo "cal1_kick_uv = $&cal1_kick_uv"
-* CAL = 0 window, 620 ns .. 1000 ns (the reset that began at 600 ns has
-* settled; four CLKC falling edges follow): StrongARM nodes, latch and Q must
+* its differential part, which is what a decision could see
+let kdif = abs(v(inp) - v(sp) - v(inn) + v(sn))
+let cal1_kick_diff_uv = 1e6*vecmax(kdif[4000,59000])
+echo "cal1_kick_diff_uv = $&cal1_kick_diff_uv"
+* and what is left of it when the next decision starts (1 ns before each
+* falling edge, decisions 1..5)
+let kres = 0
+foreach k 1 2 3 4 5
+  let kr = kdif[nint((49.1e-9 + $k*100e-9)/dt)]
+  if kr > kres
+    let kres = kr
+  end
+end
+let kick_at_decision_uv = 1e6*kres
+echo "kick_at_decision_uv = $&kick_at_decision_uv"
+* supply current: CAL = 1 with the StrongARM in reset (preamp and bias,
+* 145 ns), and CAL = 0 (990 ns)
+let ical_ua = -1e6*i(vdd1)[nint(145e-9/dt)]
+let icaloff_ua = -1e6*i(vdd1)[nint(990e-9/dt)]
+echo "ical_ua = $&ical_ua"
+echo "icaloff_ua = $&icaloff_ua"
+* CAL = 0 window, 700 ns .. 1000 ns (the reset that began at 600 ns and the
+* preamp switching off have settled; three CLKC falling edges follow): preamp
+* outputs, StrongARM nodes, latch and Q must
 * stay put
 let mv = 0
-foreach nd q x1.op x1.on x1.dp x1.dn x1.cki x1.q1 x1.qn x1.xp x1.xn
-  let w = v($nd)[62000, 99999]
+foreach nd q x1.pp x1.pn x1.op x1.on x1.dp x1.dn x1.cki x1.q1 x1.qn x1.xp x1.xn
+  let w = v($nd)[70000, 99999]
   let mvn = vecmax(w) - vecmin(w)
   if mvn > mv
     let mv = mvn
@@ -85,13 +131,13 @@ if mv > 0.01
   let cal0_q_moves = 1
 end
 echo "cal0_q_moves = $&cal0_q_moves"
-let cal0_kick_uv = 1e6*max(vecmax(kp[62000,99999]), vecmax(kn[62000,99999]))
+let cal0_kick_uv = 1e6*max(vecmax(kp[70000,99999]), vecmax(kn[70000,99999]))
 echo "cal0_kick_uv = $&cal0_kick_uv"
 * the part of it that moves within 1 ns (clock-synchronous kick; the rest is
 * the slow sub-threshold recharge of the pair's source node after the last
 * decision, which decays over microseconds)
-let dkp = abs(kp[62100,99999] - kp[62000,99899])
-let dkn = abs(kn[62100,99999] - kn[62000,99899])
+let dkp = abs(kp[70100,99999] - kp[70000,99899])
+let dkn = abs(kn[70100,99999] - kn[70000,99899])
 let cal0_kick_step_uv = 1e6*max(vecmax(dkp), vecmax(dkn))
 echo "cal0_kick_step_uv = $&cal0_kick_step_uv"
 .endc

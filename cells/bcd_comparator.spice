@@ -1,21 +1,68 @@
 * bcd_comparator: calibration comparator of blucaldac.
-* StrongARM latch with an NMOS input pair (the inputs sit 25 mV to 0.5 V below
-* VDD), followed by a NAND SR latch that holds Q.
+* A static preamplifier (NMOS pair, poly loads, gain 6.5 to 9) ahead of a
+* StrongARM latch, whose outputs are buffered by one inverter each into a NOR
+* SR latch that holds Q.
 *   Q = 1 when V(INP) > V(INN)   (interfaces.md; INP = OUTP, INN = OUTN).
 *   CLKC is inverted inside: the StrongARM evaluates while CLKC is low and
 *   resets while CLKC is high (DR5); Q is valid from the falling edge and held
 *   by the SR latch through the next rising edge, where the logic samples it.
-*   CAL = 0 gates the internal clock off: the StrongARM stays in reset, no
-*   node of it moves, Q is static and nothing kicks OUTP/OUTN (DR11).
+*   CAL = 0 gates the internal clock off (the StrongARM stays in reset) and
+*   switches the preamp's bias off: no current, every node static (the pair's
+*   common source PS drifts by sub-threshold current only), Q static and
+*   nothing kicks OUTP/OUTN (DR11).
+* Why a preamp: the inputs sit 25 to 120 mV below VDD in calibration, so an
+* NMOS StrongARM pair there runs at a large overdrive and gives a gain of
+* about 1.5 before the latch: 3.1 mV offset sigma (first cut). The preamp's
+* pair runs at 30 uA a side near weak inversion (gm/I about 20/V) into
+* 13.6 kohm loads: gain 7.9 at tt (6.5 at ss_hot and ff_hot, 9.0 at ss_cold and ff_cold);
+* its 0.4 V load drop puts the latch inputs at a common mode where the
+* StrongARM itself works well.
+* Bias: IB = (VDD - VGS(XMB0)) / RB, about 8.5 uA at tt; the tail mirrors it
+* 7.2 times. Both loads are the same poly as RB, so the load drop
+* 3.6 * IB * RL / RB = 0.43 * (VDD - VGS) tracks the resistor corner.
+* Static current while CAL = 1 (preamp and bias, benches/comparator.sp):
+* 62 uA at ss_hot, 77 uA at tt, 97 uA at ff_cold; under 0.1 uA while CAL = 0.
+* Offset (Pelgrom, kit models_global.spice: sw_mm_vth0 nfet_01v8 = 3.356 mV um
+* per device): preamp pair w*l = 40 um2, sqrt(2) * 3.356 / sqrt(40) = 0.75 mV;
+* the kit's mismatch run shows about 0.9 mV for the pair. Loads: res_high_po
+* 2.06 % um / sqrt(1.41 * 57.7) = 0.23 % each, times I/gm = 50 mV and
+* sqrt(2): 0.16 mV. The StrongARM's offset divided by the preamp gain adds
+* the rest (0.3 mV). Development Monte Carlo, benches/comparator_offset.sp
+* (binary search of the trip point, one seed a run): tt seeds 1..40 sigma
+* 0.99 mV, worst 2.05 mV; ss_hot and ff_cold seeds 1..10 sigma 1.04 and
+* 0.95 mV; budget 1.4 mV.
+* Noise: the preamp is static; its .noise (differential output, referred by
+* the DC gain, 10 kHz..10 GHz, 200 ohm sources excluded, CLKC high) gives
+* 75 uV rms at tt, 94 and 96 uV at ss_hot and ff_hot (over the 80 uV budget),
+* 61 and 62 uV at ss_cold and ff_cold; the StrongARM's own noise, divided by
+* the preamp gain, is not in it. The capacitors XMC1/XMC2 limit the bandwidth
+* to 23-34 MHz (tau 5-7 ns: settled to 0.1 % in the 45 ns between a rising
+* edge and the next decision).
+* Input capacitance (benches/comparator.sp, .ac at 10 MHz; tt, ss_hot,
+* ff_cold): CAL = 0 (normal use) 80-85 fF; CAL = 1 with the other input held
+* 145-156 fF; CAL = 1 driven differentially 214-238 fF a side (the pair's gate,
+* w*l = 40 um2 for offset). XMN1/XMN2 cancel most of the pair's gate-drain
+* Miller capacitance.
 * Devices: sky130_fd_pr__nfet_01v8 / pfet_01v8, dimensions in um (the kit's
 * scale). Junctions: xschem sky130 convention, finger width wf = w/nf,
 *   ad = ceil(nf/2)*wf*0.29, as = (floor(nf/2)+1)*wf*0.29,
 *   pd = 2*ceil(nf/2)*(wf+0.29), ps = 2*(floor(nf/2)+1)*(wf+0.29).
-* Offset (Pelgrom, kit models_global.spice: sw_mm_vth0 nfet_01v8 = 3.356 mV um
-* per device, times the kit's geometry factor 1.09 at w = 40, l = 0.5): input
-* pair sigma = sqrt(2) * 3.356 * 1.09 / sqrt(40 * 0.5) = 1.16 mV; the latch
-* devices add through the pre-amplification gain (see the design notes).
 .subckt bcd_comparator INP INN CLKC CAL Q VDD VSS
+
+* ---- preamplifier, on only while CAL = 1 (CALB low) ----
+XMBS NBR CALB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias switch, closed while CAL = 1 (drops under 10 mV)
+XRB NBR NB VSS sky130_fd_pr__res_high_po_0p35 l=115 $ 115 kohm: IB about 8.5 uA at tt; narrow, its matching does not matter
+XMB0 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias diode, l = 2 as the tail
+XMBG NB CALB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds NB at VSS while CAL = 0: tail off, no floating gate
+XMPT PS NB VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=2 nf=1 ad=4.176 as=4.176 pd=29.38 ps=29.38 $ tail, 7.2 x the diode: about 60 uA at tt
+XMP1 PN INP PS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ preamp pair: w*l = 40 um2 for 0.75 mV (Pelgrom); w/l = 40 near weak inversion for gain; common centroid when drawn
+XMP2 PP INN PS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matched to XMP1
+XMN1 PP INP PP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ neutralisation: off (gate 0.4 V above its source, body at VSS), its two overlaps equal XMP1's gate-drain overlap, cross-connected
+XMN2 PN INN PN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ the same for XMP2
+XMC1 VSS PN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 49 um2 gate, about 0.4 pF: bandwidth (noise) limit, and absorbs the latch's kick
+XMC2 VSS PP VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ matched to XMC1
+XRL1 VDD PN VSS sky130_fd_pr__res_high_po_1p41 l=57.7 $ 13.6 kohm load; 1.41 um wide for 0.23 % matching
+XRL2 VDD PP VSS sky130_fd_pr__res_high_po_1p41 l=57.7 $ matched to XRL1
 
 * ---- clock gating: CKI = not(CLKC) and CAL (high = evaluate) ----
 XMCA1 CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ CAL inverter, minimum-ish: static input
@@ -31,22 +78,29 @@ XMB2 CKEB CKE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XMB3 CKI CKEB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives tail + resets, fan-out about 3
 XMB4 CKI CKEB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* ---- StrongARM ----
-XMT SRC CKI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, l = 0.5 limits the current so the pair runs near moderate inversion (gain before latching)
-XM1 DP INP SRC VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ input pair: w*l = 20 um2 for offset sigma 1.16 mV; gate about 0.11 pF
-XM2 DN INN SRC VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matched to XM1 (common centroid when drawn)
-XM3 OP ON DP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch NMOS: w*l = 1.2, its offset divided by the pre-amp gain
-XM4 ON OP DN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM5 OP ON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch PMOS: acts last, after most of the gain
-XM6 ON OP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- StrongARM (inputs PP/PN from the preamp, common mode VDD - 0.3 to 0.4 V) ----
+XMT SRC CKI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail: w = 2, l = 0.5: Q in 3.5 ns at ss_hot with the integration capacitors; weaker is slower than 5 ns
+XM1 DP PP SRC VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ latch input pair, driven by the preamp (PP rises with INP): its offset is divided by the preamp gain; small, so its kick on PP/PN is small
+XM2 DN PN SRC VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matched to XM1
+XM3 OP ON DP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch NMOS: w*l = 2, its offset divided by both gains
+XM4 ON OP DN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5 OP ON VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ latch PMOS: w*l = 3 (PMOS matching is 1.7x worse); acts last, after most of the gain
+XM6 ON OP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM7 OP CKI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset of the outputs: 50 ns of reset, small is enough
 XM8 ON CKI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM9 DP CKI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset of the integration nodes: no memory between decisions
 XM10 DN CKI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* integration capacitors, NMOS gate on DP/DN (inverted while the node is
+* above threshold, which is the integration phase; they fall away as the
+* node drops, speeding the regeneration): more charge to integrate means
+* more gain before the latch decides and less noise
+XMCP VSS DP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2, about 66 fF
+XMCN VSS DN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMCP
 
 * ---- output buffers: OP/ON each drive one equal inverter, so the StrongARM
 * outputs see the same load whatever state the SR latch holds (a latch gate on
-* OP/ON directly loads them by its state and gave a 1 mV hysteresis) ----
+* OP/ON directly loads them by its state: Q stuck at one value against
+* +-0.39 mV, comparator bench at tt) ----
 XMI1 XP OP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small: light load on OP
 XMI2 XP OP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI3 XN ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same on ON

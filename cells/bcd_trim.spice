@@ -19,11 +19,14 @@
 * unit): switched on after the search it turns the SAR's truncation into
 * rounding (DR1).
 * Each bit steers through one NMOS switch (gate at VDD when on) into S, the
-* cell's cascode drain. The trim sources need no cascode of their own: S moves
+* cell's cascode drain; while the bit is off a PMOS switch on the same gate
+* sends its current to VDD, so the unit never leaves saturation: a stopped
+* unit's gate charge would kick VBN on every SAR trial (see bcd_driver's
+* dump). The trim sources need no cascode of their own: S moves
 * by millivolts between calibration and use, and the l=16 pair's output
 * resistance keeps that far below 0.01 LSB.
 
-.subckt bcd_trim5 S TB0 TB1 TB2 TB3 TB4 RND VBN VSS
+.subckt bcd_trim5 S TB0 TB1 TB2 TB3 TB4 RND VBN VDD VSS
 * bit 0: 1 unit, 0.3125 LSB nominal
 XU0a n0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38
 XU0b a0 VBN n0 VSS sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38
@@ -44,17 +47,23 @@ XUR1 r1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps
 XUR2 r2 VBN r1 VSS sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38
 XUR3 r3 VBN r2 VSS sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38
 XUR4 aR VBN r3 VSS sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38
-* bit switches: minimum size up to 16 units (10 uA); wider above, so the
-* drop stays under 10 mV
+* bit switches to S (NMOS, minimum up to 16 units, 10 uA; wider above, so
+* the drop stays under 10 mV) and to VDD while off (PMOS, minimum)
 XS0 S TB0 a0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP0 a0 TB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS1 S TB1 a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP1 a1 TB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS2 S TB2 a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP2 a2 TB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS3 S TB3 a3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP3 a3 TB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS4 S TB4 a4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP4 a4 TB4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSR S RND aR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPR aR RND VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends bcd_trim5
 
-.subckt bcd_trim7 S TB0 TB1 TB2 TB3 TB4 TB5 TB6 RND VBN VSS
+.subckt bcd_trim7 S TB0 TB1 TB2 TB3 TB4 TB5 TB6 RND VBN VDD VSS
 * bit 0: 1 unit, 0.3125 LSB nominal
 XU0a n0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38
 XU0b a0 VBN n0 VSS sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38
@@ -81,14 +90,22 @@ XUR1 r1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps
 XUR2 r2 VBN r1 VSS sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38
 XUR3 r3 VBN r2 VSS sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38
 XUR4 aR VBN r3 VSS sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.41 as=0.41 pd=3.38 ps=3.38
-* bit switches: minimum size up to 16 units (10 uA); wider above, so the
-* drop stays under 10 mV
+* bit switches to S (NMOS, minimum up to 16 units, 10 uA; wider above, so
+* the drop stays under 10 mV) and to VDD while off (PMOS, minimum)
 XS0 S TB0 a0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP0 a0 TB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS1 S TB1 a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP1 a1 TB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS2 S TB2 a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP2 a2 TB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS3 S TB3 a3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP3 a3 TB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS4 S TB4 a4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP4 a4 TB4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS5 S TB5 a5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XP5 a5 TB5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS6 S TB6 a6 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XP6 a6 TB6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSR S RND aR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPR aR RND VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends bcd_trim7

@@ -6,8 +6,10 @@
 * CAL tied low, so it steers to OUTN whenever enabled. Cells 16..21: binary
 * 1..32 LSB, data B0..B5. Cell 22: dummy LSB, D tied low (steers to OUTP only
 * while CAL = 1). The comparator compares OUTP (INP) with OUTN (INN).
-* Switch widths (bcd_driver wsw): see the driver's notes; MSB and reference
-* cells carry 125 uA, binary cells 1.95 to 62.5 uA.
+* Switch widths (bcd_driver wsw): 16 um for the 125 uA cells (MSB and
+* reference: the on switch's source sits at 0.78 V at ss_cold, 0.93 V at tt,
+* driver bench), then the same current density down the binary cells (8, 4,
+* 2, 1, 0.5 um) and the minimum 0.42 um for the 1 LSB cell and the dummy.
 * Estimated wire loads (first cut): 60 fF on each output (the output bus along
 * 23 switch pairs and to the pads side).
 .subckt blucaldac T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2
@@ -20,42 +22,41 @@
 + TM66 TM67 TM68 TM69 TM70 TM71 TM72 TM73 TM74 TR0 TR1 TR2 TR3 TR4 TR5 TR6
 + RND0 RND1 RND2 RND3 RND4 RND5 RND6 RND7 RND8 RND9 RND10 RND11 RND12 RND13
 + RND14 RND15 CMP OUTP OUTN VDD VSS
-.param wsw_msb=4 wsw_lsb=1
 XBIAS IREF VBN VBC VDD VSS bcd_bias
-XMSB S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 TM0 TM1 TM2 TM3 TM4
-+ TM5 TM6 TM7 TM8 TM9 TM10 TM11 TM12 TM13 TM14 TM15 TM16 TM17 TM18 TM19 TM20
-+ TM21 TM22 TM23 TM24 TM25 TM26 TM27 TM28 TM29 TM30 TM31 TM32 TM33 TM34 TM35
-+ TM36 TM37 TM38 TM39 TM40 TM41 TM42 TM43 TM44 TM45 TM46 TM47 TM48 TM49 TM50
-+ TM51 TM52 TM53 TM54 TM55 TM56 TM57 TM58 TM59 TM60 TM61 TM62 TM63 TM64 TM65
-+ TM66 TM67 TM68 TM69 TM70 TM71 TM72 TM73 TM74 TR0 TR1 TR2 TR3 TR4 TR5 TR6
-+ RND0 RND1 RND2 RND3 RND4 RND5 RND6 RND7 RND8 RND9 RND10 RND11 RND12 RND13
-+ RND14 RND15 VBN VBC VSS bcd_msb_array
+XMSB S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 VBN VBC VDD VSS TM0
++ TM1 TM2 TM3 TM4 TM5 TM6 TM7 TM8 TM9 TM10 TM11 TM12 TM13 TM14 TM15 TM16 TM17
++ TM18 TM19 TM20 TM21 TM22 TM23 TM24 TM25 TM26 TM27 TM28 TM29 TM30 TM31 TM32
++ TM33 TM34 TM35 TM36 TM37 TM38 TM39 TM40 TM41 TM42 TM43 TM44 TM45 TM46 TM47
++ TM48 TM49 TM50 TM51 TM52 TM53 TM54 TM55 TM56 TM57 TM58 TM59 TM60 TM61 TM62
++ TM63 TM64 TM65 TM66 TM67 TM68 TM69 TM70 TM71 TM72 TM73 TM74 TR0 TR1 TR2 TR3
++ TR4 TR5 TR6 RND0 RND1 RND2 RND3 RND4 RND5 RND6 RND7 RND8 RND9 RND10 RND11
++ RND12 RND13 RND14 RND15 bcd_msb_array
 XLSB S16 S17 S18 S19 S20 S21 S22 VBN VBC VSS bcd_lsb_array
 XCLK CLK CAL CK VDD VSS bcd_clkbuf
 * drivers: D CAL EN CK S OUTP OUTN VDD VSS
-XD0 T0 CAL EN0 CK S0 OUTP OUTN VDD VSS bcd_driver wsw={wsw_msb}
-XD1 T1 CAL EN1 CK S1 OUTP OUTN VDD VSS bcd_driver wsw={wsw_msb}
-XD2 T2 CAL EN2 CK S2 OUTP OUTN VDD VSS bcd_driver wsw={wsw_msb}
-XD3 T3 CAL EN3 CK S3 OUTP OUTN VDD VSS bcd_driver wsw={wsw_msb}
-XD4 T4 CAL EN4 CK S4 OUTP OUTN VDD VSS bcd_driver wsw={wsw_msb}
-XD5 T5 CAL EN5 CK S5 OUTP OUTN VDD VSS bcd_driver wsw={wsw_msb}
-XD6 T6 CAL EN6 CK S6 OUTP OUTN VDD VSS bcd_driver wsw={wsw_msb}
-XD7 T7 CAL EN7 CK S7 OUTP OUTN VDD VSS bcd_driver wsw={wsw_msb}
-XD8 T8 CAL EN8 CK S8 OUTP OUTN VDD VSS bcd_driver wsw={wsw_msb}
-XD9 T9 CAL EN9 CK S9 OUTP OUTN VDD VSS bcd_driver wsw={wsw_msb}
-XD10 T10 CAL EN10 CK S10 OUTP OUTN VDD VSS bcd_driver wsw={wsw_msb}
-XD11 T11 CAL EN11 CK S11 OUTP OUTN VDD VSS bcd_driver wsw={wsw_msb}
-XD12 T12 CAL EN12 CK S12 OUTP OUTN VDD VSS bcd_driver wsw={wsw_msb}
-XD13 T13 CAL EN13 CK S13 OUTP OUTN VDD VSS bcd_driver wsw={wsw_msb}
-XD14 T14 CAL EN14 CK S14 OUTP OUTN VDD VSS bcd_driver wsw={wsw_msb}
-XD15 VSS VSS EN15 CK S15 OUTP OUTN VDD VSS bcd_driver wsw={wsw_msb}
-XD16 B0 CAL EN16 CK S16 OUTP OUTN VDD VSS bcd_driver wsw={wsw_lsb}
-XD17 B1 CAL EN17 CK S17 OUTP OUTN VDD VSS bcd_driver wsw={wsw_lsb}
-XD18 B2 CAL EN18 CK S18 OUTP OUTN VDD VSS bcd_driver wsw={wsw_lsb}
-XD19 B3 CAL EN19 CK S19 OUTP OUTN VDD VSS bcd_driver wsw={wsw_lsb}
-XD20 B4 CAL EN20 CK S20 OUTP OUTN VDD VSS bcd_driver wsw={wsw_lsb}
-XD21 B5 CAL EN21 CK S21 OUTP OUTN VDD VSS bcd_driver wsw={wsw_lsb}
-XD22 VSS CAL EN22 CK S22 OUTP OUTN VDD VSS bcd_driver wsw={wsw_lsb}
+XD0 T0 CAL EN0 CK S0 OUTP OUTN VDD VSS bcd_driver wsw=16
+XD1 T1 CAL EN1 CK S1 OUTP OUTN VDD VSS bcd_driver wsw=16
+XD2 T2 CAL EN2 CK S2 OUTP OUTN VDD VSS bcd_driver wsw=16
+XD3 T3 CAL EN3 CK S3 OUTP OUTN VDD VSS bcd_driver wsw=16
+XD4 T4 CAL EN4 CK S4 OUTP OUTN VDD VSS bcd_driver wsw=16
+XD5 T5 CAL EN5 CK S5 OUTP OUTN VDD VSS bcd_driver wsw=16
+XD6 T6 CAL EN6 CK S6 OUTP OUTN VDD VSS bcd_driver wsw=16
+XD7 T7 CAL EN7 CK S7 OUTP OUTN VDD VSS bcd_driver wsw=16
+XD8 T8 CAL EN8 CK S8 OUTP OUTN VDD VSS bcd_driver wsw=16
+XD9 T9 CAL EN9 CK S9 OUTP OUTN VDD VSS bcd_driver wsw=16
+XD10 T10 CAL EN10 CK S10 OUTP OUTN VDD VSS bcd_driver wsw=16
+XD11 T11 CAL EN11 CK S11 OUTP OUTN VDD VSS bcd_driver wsw=16
+XD12 T12 CAL EN12 CK S12 OUTP OUTN VDD VSS bcd_driver wsw=16
+XD13 T13 CAL EN13 CK S13 OUTP OUTN VDD VSS bcd_driver wsw=16
+XD14 T14 CAL EN14 CK S14 OUTP OUTN VDD VSS bcd_driver wsw=16
+XD15 VSS VSS EN15 CK S15 OUTP OUTN VDD VSS bcd_driver wsw=16
+XD16 B0 CAL EN16 CK S16 OUTP OUTN VDD VSS bcd_driver wsw=0.42
+XD17 B1 CAL EN17 CK S17 OUTP OUTN VDD VSS bcd_driver wsw=0.5
+XD18 B2 CAL EN18 CK S18 OUTP OUTN VDD VSS bcd_driver wsw=1
+XD19 B3 CAL EN19 CK S19 OUTP OUTN VDD VSS bcd_driver wsw=2
+XD20 B4 CAL EN20 CK S20 OUTP OUTN VDD VSS bcd_driver wsw=4
+XD21 B5 CAL EN21 CK S21 OUTP OUTN VDD VSS bcd_driver wsw=8
+XD22 VSS CAL EN22 CK S22 OUTP OUTN VDD VSS bcd_driver wsw=0.42
 XLOAD OUTP OUTN VDD VSS bcd_load
 XCMP OUTP OUTN CLKC CAL CMP VDD VSS bcd_comparator
 * estimated wire loads (go when the layout comes)
