@@ -16,7 +16,7 @@ NGSPICE  ?= ngspice
 
 RTL      := rtl/bcd_cal.sv
 
-.PHONY: all rtl-test cosim clean run test pytest signoff decks
+.PHONY: all rtl-test cosim clean run test pytest signoff decks setup
 all: rtl-test cosim
 
 # ---------------------------------------------------------------- logic bench
@@ -56,14 +56,19 @@ clean:
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-run: cosim
+# Python packages the benches and tests import (numpy; pytest for the tests;
+# matplotlib for the plots). Needs no HOME.
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
+
+run: setup cosim
 	$(SIGNOFF) sim signoff/blucaldac.toml static --corner tt
 
 decks:
 	$(PYTHON) benches/make_decks.py
 
 # ---------------------------------------------------------------- tests
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim

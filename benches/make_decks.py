@@ -94,8 +94,9 @@ def settle_deck():
               "* measured, settle; benches/settle_post.py computes it from settle.txt.")
     d += data_sources(codes, t0=-T_CLK)
     d.append(wrap(".save", ["v(OUTP)", "v(OUTN)", "v(CLK)", "v(CMP)"]))
-    d += [".control",
-          "tran 5p 210n 0 10p",
+    d += [".option klu",
+          ".control",
+          "tran 5p 210n 0 50p",
           "let diff = v(OUTN) - v(OUTP)",
           "set wr_singlescale",
           "wrdata settle.txt diff v(CLK)",
@@ -121,8 +122,9 @@ def power_deck():
                   + [f"v({s[1:]})" for s in srcs[3:]] + [f"i({s})" for s in srcs]))
     nodes = {"VSUP": "VDDA", "VCLK": "CLK", "VCLKC": "CLKC"}
     expr = " + ".join([f"v({nodes.get(s, s[1:])}) * i({s})" for s in srcs])
-    d += [".control",
-          f"tran 20p {t_to + 1e-9:.6g} 0 50p",
+    d += [".option klu",
+          ".control",
+          f"tran 0.1n {t_to + 1e-9:.6g} 0 1n",
           f"let p_all = -({expr})",
           f"meas tran p_avg AVG p_all FROM={t_from:.6g} TO={t_to:.6g}",
           "let power_mw = p_avg * 1000",

@@ -309,6 +309,7 @@ def run_ngspice(run_dir, deck_name, text, wanted):
 SPICEINIT = """* written by benches/static.py: the settings of every bench run
 set num_threads=1
 set ng_nomodcheck
+set norefvalue
 set ngbehavior=hsa
 set numdgt=10
 """
