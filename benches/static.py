@@ -6,7 +6,8 @@ design review DR6), run once for each corner and mismatch sample:
 
   deck 1 (transient): the logic (d_cosim) calibrates at N = 1 with CLK held at
       its transparent level (calibration needs no CLK); after DONE, code 512 is
-      applied for 200 ns and its settled output currents are taken.
+      applied for 1.2 us (the plan's 200 ns leaves the bias 0.4 LSB off) and
+      its settled output currents are taken.
   deck 2 (.dc): the same header and netlist; CAL = 0, the normal enables and
       the TRIM and RND codes found by deck 1 held as sources, CLK held
       transparent; 51 DC states over a state index (see state_list), from
@@ -48,7 +49,9 @@ LSB = I_REF / 16.0
 T_RELEASE = 0.32e-6         # RST_N released after three CLKC cycles (the logic
                             # takes its reset state at a rising CLKC edge)
 T_CODE = 15.0e-6            # code 512 applied (DONE is due at 0.37 + 14.4 us)
-T_STOP = T_CODE + 200e-9    # 200 ns of code 512
+T_STOP = T_CODE + 1.2e-6    # code 512 held 1.2 us: the plan's 200 ns is too short
+                            # for the bias, which a code step kicks (VBN +0.11 mV,
+                            # recovering with about 300 ns; pending bias_recovery)
 NAVG = 0                    # N = 1: transient devices are noiseless
 VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))   # the corner's supply
 BYPASS = os.environ.get("BCD_BYPASS", "")
@@ -323,8 +326,8 @@ def main():
     if not os.path.isfile(lib):
         raise BenchError(f"{lib} is missing: build it with `make cosim`")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    seed = os.environ.get("SIGNOFF_SEED", "?")
-    run = f"static {corner} seed {seed}"
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    run = f"static {corner}, " + (f"mismatch seed {seed}" if seed else "no mismatch")
     with open(os.path.join(ROOT, "benches", "cal_logic.inc")) as f:
         logic = f.read().replace("$ROOT", ROOT)
 

@@ -81,7 +81,7 @@ XA2 x2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 mult=15 m=15 ad=0.58 as=0.58 
 XK2 S VBC x2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=15 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XA3 x3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 mult=14 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XK3 S VBC x3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=14 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT S TB0 TB1 TB2 TB3 TB4 RND VBN VDD VSS bcd_trim5
+XT S TB0 TB1 TB2 TB3 TB4 RND VBN VBC VDD VSS bcd_trim5
 .ends bcd_msb_cell
 
 * the reference cell: 44 LSB in four segments of 11 units, and its 7-bit trim
@@ -94,5 +94,5 @@ XA2 x2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 mult=11 m=11 ad=0.58 as=0.58 
 XK2 S VBC x2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=11 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XA3 x3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 mult=11 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XK3 S VBC x3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=11 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XT S TB0 TB1 TB2 TB3 TB4 TB5 TB6 RND VBN VDD VSS bcd_trim7
+XT S TB0 TB1 TB2 TB3 TB4 TB5 TB6 RND VBN VBC VDD VSS bcd_trim7
 .ends bcd_ref_cell

@@ -30,6 +30,61 @@ name the run that made them; all are schematic simulations unless stated.
   to 1; the default solver was half the time.
 - Fix: tmax 10 ns, xtrtol=7 and KLU: 53 s for the same 2.5 us.
 
+## Enabling cells kicked the bias (array, driver)
+- Seen: VBN rose 37 mV during calibration and stood 28 mV high 2 us after CAL
+  fell, so every cell ran about 20 % high at the end (static bench, tt, the
+  first cut with cells whose current stopped while parked).
+- Cause: a stopped cell's source falls into triode and its gate charge
+  changes by about a third of Cox W L Vov; 15 MSB cells turned on at once moved
+  some 6 pC onto VBN, which recovers through 10 kohm and 250 pF (2.8 us).
+- Fix: a parked cell's current goes to VDD through a dump switch in its
+  driver, and an off trim bit's through a PMOS switch, so no source ever
+  leaves saturation. The array also draws its full current in calibration, so
+  its ground drop is the same there as in use (DR9).
+
+## Code steps kicked VBN through the trim devices (trim DAC)
+- Seen: deck 2 missed deck 1's settled code-512 currents by 0.30 LSB on both
+  sides; VBN stood 0.05 to 0.07 mV high 100 to 200 ns after the code step
+  (static bench, tt).
+- Cause: the trim units had no cascode: their drains follow S through the on
+  bit switches, and S glitches when the cell switches; the trim devices'
+  drain overlap carried that onto VBN.
+- Fix: a cascode at VBC on every trim bit and on the rounding unit, as on the
+  main segments.
+
+## The bias had not recovered 200 ns after a code step (bias, static bench)
+- Seen: with the trim cascodes in, deck 2 still missed deck 1's code-512
+  currents by 0.41 LSB on both sides after the plan's 200 ns of code 512;
+  after 1 us the miss was 0.013 LSB (static bench, tt, a 1 us copy of deck 1).
+  VBN stood 0.11 mV and VBC 1.4 mV high 50 ns after the step, recovering
+  with about 300 ns.
+- Cause: switching eight MSB cells at once glitches their cascode sources;
+  the sources' drain overlap carries that onto VBN, which recovers through
+  the reference diode and 10 kohm into some 250 pF.
+- Fix, first cut: deck 1 holds code 512 for 1.2 us before it takes the
+  currents. Open: a stiffer bias (decoupling or a buffer on VBN and VBC);
+  the code-dependent bias kick is also a distortion term for the model
+  (pending bias_recovery).
+
+## Direct .dc of all 1024 codes too slow (static bench)
+- Seen: about 1 s a code: 17 minutes a run (tt, 128 codes timed), against the
+  plan's 5 minutes for the whole bench.
+- Cause: each code flips driver latches, Newton fails from the previous
+  point and ngspice falls back to gmin stepping at every point (about 150
+  iterations a point of 1,300 devices).
+- Fix: deck 2 solves 51 states in one .dc over a state index (code 0 and each
+  bit alone on it, code 1023 and each bit cleared from it, 7 more codes) and
+  builds all codes from them; the codes solved directly bound the error of
+  that construction (0.019 LSB at tt, limit 0.02). A direct sweep of all
+  codes stays on the pending list.
+
+## Behavioural decoders stopped a transient (benches)
+- Seen: 'timestep too small' at the first code change of a transient driven
+  by B-source bit decoders (ternary expressions).
+- Cause: a discontinuous B-source output in a transient.
+- Fix: transient benches drive the data bits from PWL sources with 50 ps to
+  1 ns edges.
+
 ## 124-bit logic output would not build as a d_cosim library (logic)
 - Seen: `ngspice vlnggen` failed to compile a 124-bit output port, and reads
   output bits through an int, so bits above 31 would be garbled.
@@ -57,7 +112,18 @@ name the run that made them; all are schematic simulations unless stated.
 - Cause: with the inputs near VDD the NMOS pair runs at high overdrive and
   gives about 1.5 of gain before the latch; a latch NMOS's threshold reaches
   the input at 0.65 per mV.
-- Fix: a preamplifier ahead of the latch (see the comparator's notes).
+- Fix: a static preamplifier (NMOS pair w=40 l=1, 13.6 kohm loads, gain 6.5
+  to 9) ahead of the StrongARM, off while CAL = 0: sigma 0.99 mV (40 seeds,
+  tt, development Monte Carlo with the offset bench). Its input noise by
+  .noise is still 94 to 96 uV at the hot corners against 80 uV (pending).
+
+## Preamplifier kicked the outputs (comparator)
+- Seen: a 3.5 mV common-mode kick on OUTP/OUTN at each decision once the
+  preamplifier was added.
+- Cause: the StrongARM's source node coupled through its input pair to the
+  preamplifier's outputs and back through the pair's overlap capacitance.
+- Fix: 0.4 pF on each preamplifier output and a smaller StrongARM pair: 0.6
+  to 0.9 mV, gone by the next decision.
 
 ## Driver's switch-gate crossing too late (driver)
 - Seen: 0.596 ns from CLK to the crossing at tt, crossing at 99.9 % of VDD.
