@@ -1,12 +1,12 @@
 cal_behav: calibration logic through d_cosim against a behavioural DAC and comparator
 * Proves the hookup of benches/cal_logic.inc (rtl/bcd_cal.sv, `make cosim`)
 * end to end without transistors, N = 1 (NAVG = 0). The DAC follows
-* architecture.md (Budgets, trim rows; Blocks): reference 44 LSB + 0.3125 LSB
+* blucaldac architecture (Budgets, trim rows; Blocks): reference 44 LSB + 0.3125 LSB
 * x TRIM_R, MSB 59 LSB + 0.3125 LSB x TRIM_M, rounding unit 0.15625 LSB,
 * binary cells 1..32 LSB, dummy 1 LSB, each with a fixed error below; every
 * enabled cell but the reference steers to OUTP while CAL = 1 (bench D = 0),
 * the reference to OUTN; 200 ohm loads to VDD. The comparator follows
-* interfaces.md: CMP = 1 when V(OUTP) - V(OUTN) + vos > 0, transparent while
+* the logic's header (rtl/bcd_cal.sv): CMP = 1 when V(OUTP) - V(OUTN) + vos > 0, transparent while
 * CLKC is low, held while it is high.
 * Prints cal_time_us (RST_N rising through vdd/2 to DONE rising through
 * vdd/2), the found codes, ERR and DONE, the codes expected from the errors
@@ -93,7 +93,7 @@ CLN OUTN 0 1p
 
 * comparator: decision V(OUTP) - V(OUTN) + vos > 0, latch transparent while
 * CLKC is low (enable = not CLKC), holds while high; 2 ns to CMP plus a 1 ns
-* ramp, inside the 5 ns of interfaces.md
+* ramp, inside the 5 ns of the logic's header (rtl/bcd_cal.sv)
 Bcd cdec 0 V={vdd}*u(v(OUTP)-v(OUTN)+{vos})
 acmp_in [cdec CLKC] [cmp_d clkc_d] cmp_adc
 .model cmp_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
@@ -131,7 +131,7 @@ save v(CLKC) v(RST_N) v(CAL) v(DONE) v(ERR) v(CMP) v(OUTP) v(OUTN) v(vhalf)
 + v(c11) v(c12) v(c13) v(c14) v(xr) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5)
 + v(x6) v(x7) v(x8) v(x9) v(x10) v(x11) v(x12) v(x13) v(x14)
 tran 1n 16.5u 0 10n
-* sentinels: a failed meas keeps the value it had (tool-notes.md)
+* sentinels: a failed meas keeps the value it had (tool notes)
 let t_rst = -1
 let t_done = -1
 meas tran t_rst when v(RST_N)=v(vhalf) rise=1

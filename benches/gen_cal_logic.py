@@ -8,17 +8,17 @@ Port order of the d_cosim instance (the shim that `ngspice vlnggen` compiles,
 ngspice-45): inputs and outputs are listed port by port in declaration order
 of the Verilator top, each port MSB first. The top of the library is
 bcd_cal_cosim: din[3:0], then dout3..dout0 (31 bits each, dout[123:0] of
-interfaces.md in order), so the lists run din[3] .. din[0] and
+the logic's header (rtl/bcd_cal.sv) in order), so the lists run din[3] .. din[0] and
 dout[123] .. dout[0].
 """
 from pathlib import Path
 
-# din[3:0] = {CMP, NAVG, RST_N, CLKC} (interfaces.md), listed MSB first
+# din[3:0] = {CMP, NAVG, RST_N, CLKC} (the logic's header (rtl/bcd_cal.sv)), listed MSB first
 IN_NODES = ["CMP", "NAVG", "RST_N", "CLKC"]
 
 
 def out_nodes_lsb_first():
-    """Analog node of dout[i] for i = 0..123 (interfaces.md bit map)."""
+    """Analog node of dout[i] for i = 0..123 (the logic's header (rtl/bcd_cal.sv) bit map)."""
     names = ["CAL"]
     names += [f"EN{i}" for i in range(23)]          # dout[23:1]
     names += [f"TM{i}" for i in range(75)]          # dout[98:24]

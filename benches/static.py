@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Static bench of blucaldac: calibration, then the static currents of all codes.
 
-The two-deck method of the plan (architecture, Benches and run budget: static;
+The two-deck method of the plan (blucaldac architecture, Benches and run budget: static;
 design review DR6), run once for each corner and mismatch sample:
 
   deck 1 (transient): the logic (d_cosim) calibrates at N = 1 with CLK held at

@@ -8,7 +8,7 @@
 * array's, so the array copies IREF/16 per unit without channel-length error
 * (gain error row). VBC = Vgs(cascode replica) + Ib * RB puts the sources'
 * drains about 0.3 V up, 100 mV or more above their saturation voltage
-* (architecture, Budgets: headroom).
+* (blucaldac architecture, Budgets: headroom).
 * VBN leaves through RF into the array's gates (some 150 pF), a low-pass for
 * the reference's noise; the array's gates are the decoupling. VBN is meant to
 * be referred by a Kelvin line to the array's ground centroid when drawn (DR9).

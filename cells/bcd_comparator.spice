@@ -2,7 +2,7 @@
 * A static preamplifier (NMOS pair, poly loads, gain 6.5 to 9) ahead of a
 * StrongARM latch, whose outputs are buffered by one inverter each into a NOR
 * SR latch that holds Q.
-*   Q = 1 when V(INP) > V(INN)   (interfaces.md; INP = OUTP, INN = OUTN).
+*   Q = 1 when V(INP) > V(INN)   (the logic's header (rtl/bcd_cal.sv); INP = OUTP, INN = OUTN).
 *   CLKC is inverted inside: the StrongARM evaluates while CLKC is low and
 *   resets while CLKC is high (DR5); Q is valid from the falling edge and held
 *   by the SR latch through the next rising edge, where the logic samples it.

@@ -1,11 +1,11 @@
 * bcd_lsb_array: the binary cells 1, 2, 4, 8, 16, 32 LSB (cells 16..21) and
 * the dummy LSB (cell 22), built from one unit source and cascode
-* (architecture, Blocks).
+* (blucaldac architecture, Blocks).
 *
 * Unit source w=2 l=8 at VBN: 1.953 uA, Vov about 0.15 V, sigma(I)/I = 0.70 %
 * (60 separate instances with the kit's mismatch models, tt, first cut),
 * against the budget of 1.5 % that keeps the uncalibrated binary group's DNL
-* at 4 sigma under 0.5 LSB (architecture, Budgets: LSB unit matching).
+* at 4 sigma under 0.5 LSB (blucaldac architecture, Budgets: LSB unit matching).
 * Every unit is its own instance, so each draws its own mismatch: the DNL of
 * the binary group is what these cells are sized for.
 * Cascode per cell: n units of w=2 l=0.5 at VBC (its mismatch does not reach

@@ -1,6 +1,6 @@
 * bcd_msb_array: the 15 thermometer MSB cells (64 LSB each) and the reference
 * cell (64 LSB), each a cascoded NMOS source split into 4 segments, with its
-* trim DAC and rounding unit beside it (architecture, Blocks). The drawn core.
+* trim DAC and rounding unit beside it (blucaldac architecture, Blocks). The drawn core.
 *
 * Unit device: the LSB unit of bcd_lsb_array, w=2 l=8 (1.953 uA at VBN). Every
 * segment is built of that very unit (same w and l, multiplicity n): the kit

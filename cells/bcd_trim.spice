@@ -1,6 +1,6 @@
 * bcd_trim: the trim current sources beside an MSB cell (bcd_trim5, 5 bits)
 * and beside the reference cell (bcd_trim7, 7 bits), each with its rounding
-* unit (architecture, Blocks: bcd_trim).
+* unit (blucaldac architecture, Blocks: bcd_trim).
 *
 * Trim unit: two devices w=1.4 l=8 in series at the array's VBN, 0.325 LSB at
 * tt (budget 0.3125 LSB; architecture, Budgets: trim unit). Why a series pair

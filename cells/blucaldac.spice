@@ -1,5 +1,5 @@
 * blucaldac: top level of the 10-bit 100 MS/s segmented current-steering DAC
-* with power-up calibration (architecture, Block diagram). Not a listed cell:
+* with power-up calibration (blucaldac architecture, Block diagram). Not a listed cell:
 * the benches include it, and the sign-off supplies the leaf cells.
 *
 * Cells 0..14: MSB (64 LSB), data T0..T14. Cell 15: reference (64 LSB), D and

@@ -1,11 +1,11 @@
 // bcd_cal: power-up calibration sequencer of blucaldac.
 //
-// Runs the sequence of architecture.md, "Calibration sequence": reference
+// Runs the sequence of blucaldac architecture, "Calibration sequence": reference
 // search on TRIM_R against the binary group, then one search a MSB cell on
 // its TRIM_M against the reference, each search followed by its rounding
 // unit (RND), then normal enables and DONE. One comparison a CLKC cycle.
 //
-// Timing (interfaces.md, "Logic"): every output is a flop that changes on the
+// Timing (the IP's interface): every output is a flop that changes on the
 // rising CLKC edge; CMP is sampled on the rising edge, i.e. the value the
 // comparator decided in the low phase just before it.
 //
@@ -38,7 +38,7 @@ module bcd_cal_core (
   input  logic        clkc,
   input  logic        rst_n,
   input  logic        navg,     // 0: N = 1, 1: N = 16 comparisons a bit
-  input  logic        cmp,      // 1 when I(OUTP) < I(OUTN) (interfaces.md)
+  input  logic        cmp,      // 1 when I(OUTP) < I(OUTN) (the IP's interface)
   output logic        cal,
   output logic [22:0] en,
   output logic [74:0] trim_m,   // cell k: trim_m[5k+4:5k]
@@ -48,7 +48,7 @@ module bcd_cal_core (
   output logic        err
 );
 
-  // Enable patterns (cell index of architecture.md, "Blocks": 0..14 MSB,
+  // Enable patterns (cell index of blucaldac architecture, "Blocks": 0..14 MSB,
   // 15 reference, 16..21 binary, 22 dummy).
   localparam logic [22:0] EN_PARK = 23'h000000;
   // architecture, Calibration sequence, steps 2-3: reference (to OUTN)
@@ -94,7 +94,7 @@ module bcd_cal_core (
   assign last_rep = n16 ? (rep == 4'd15) : 1'b1;
   assign decision = n16 ? (ones_now > 5'd8) : cmp;
 
-  // Search polarity (interfaces.md): step 3 keeps the trial TRIM_R bit on
+  // Search polarity (the IP's interface): step 3 keeps the trial TRIM_R bit on
   // CMP = 0 (reference on OUTN still below the binary group on OUTP);
   // step 4 keeps the trial TRIM_M bit on CMP = 1 (cell k on OUTP still below
   // the reference). Both keep the largest code whose current stays below
@@ -231,7 +231,7 @@ module bcd_cal_core (
 
 endmodule
 
-// Packed top of interfaces.md ("Logic"): din = {CMP, NAVG, RST_N, CLKC};
+// Packed top of the IP's interface: din = {CMP, NAVG, RST_N, CLKC};
 // dout = {ERR, DONE, RND[15:0], TRIM_R[6:0], TRIM_M[74:0], EN[22:0], CAL}.
 module bcd_cal (
   input  logic [3:0]   din,
@@ -278,7 +278,7 @@ module bcd_cal_cosim (
   output logic [30:0] dout1,    // dout[61:31]
   output logic [30:0] dout0     // dout[30:0]
 );
-  // reset state of architecture.md, Calibration sequence, step 1, in the
+  // reset state of blucaldac architecture, Calibration sequence, step 1, in the
   // dout map: ERR, DONE, RND = 0, TRIM_R = 64, TRIM_M = 16, EN = 0, CAL = 1
   localparam logic [123:0] DOUT_RESET =
     {1'b0, 1'b0, 16'h0000, 7'd64, {15{5'd16}}, 23'h000000, 1'b1};

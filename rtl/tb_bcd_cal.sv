@@ -1,15 +1,15 @@
 // tb_bcd_cal: bench of the calibration sequencer (rtl/bcd_cal.sv), Icarus
 // Verilog (iverilog -g2012). Run: make rtl-test.
 //
-// The DUT is the packed top bcd_cal, so the bit map of interfaces.md is
+// The DUT is the packed top bcd_cal, so the bit map of the logic's header (rtl/bcd_cal.sv) is
 // exercised. Around it: a behavioural DAC of known cell errors (currents in
 // LSB) and a comparator with an offset x (as a current, LSB) that decides as
-// interfaces.md says: CMP = 1 when I(OUTP) < I(OUTN) + x, evaluated 5 ns
+// the logic's header (rtl/bcd_cal.sv) says: CMP = 1 when I(OUTP) < I(OUTN) + x, evaluated 5 ns
 // after the falling CLKC edge, held through the rising edge.
 //
 // Expected codes are found here by a direct scan over all codes (the largest
 // code whose decision keeps the bit), not by a SAR, so the DUT's search is
-// checked against an independent reading of architecture.md, "Calibration
+// checked against an independent reading of blucaldac architecture, "Calibration
 // sequence". Every rising edge is also checked against the schedule of that
 // section (EN, CAL, RND, DONE, codes frozen once RND is set: DR1).
 // Random draws use fixed seeds. Last line: "N passed, N failed"; exit code 1
@@ -39,7 +39,7 @@ module tb_bcd_cal;
   endfunction
 
   // ------------------------------------------------- DAC and comparator
-  // Cell currents in LSB (architecture.md, Budgets): reference 44 + 0.3125
+  // Cell currents in LSB (blucaldac architecture, Budgets): reference 44 + 0.3125
   // TRIM_R, MSB 59 + 0.3125 TRIM_M, rounding unit 0.15625, binary cells
   // 2^j, dummy 1; each plus its error.
   real e_ref, e_m[15], e_b[6], e_d, x_off, sigma;
@@ -85,7 +85,7 @@ module tb_bcd_cal;
     cyc = cyc + 1;
     n = 0.0;
     if (sigma > 0.0) n = sigma * $dist_normal(seed, 0, 100000) / 100000.0;
-    #5;                          // Q valid within 5 ns (interfaces.md)
+    #5;                          // Q valid within 5 ns (the logic's header (rtl/bcd_cal.sv))
     case (mode)
       M_ST0:   cmp = 1'b0;
       M_ST1:   cmp = 1'b1;

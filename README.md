@@ -42,7 +42,56 @@ Every figure below is from a schematic simulation (source: schematic); none is
 from extracted layout yet (the array is not drawn) and none from the model
 (not built). Each names the run that made it.
 
-RESULTS_TABLE
+Sign-off run of the first cut: `signoff run signoff/blucaldac.toml`, all five
+corners of the limits, 6 fixed mismatch seeds a corner for the static rows
+(the run's spec/values.csv; 45 minutes of the spec check on 8 cores). The
+plot docs/static_tt.png (INL and DNL against code, tt, mismatch seed 1, the
+worst tt sample) was drawn from that run's table by benches/plot_static.py.
+
+| row (limit) | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| INL after calibration, LSB (<= 1.0) | 0.47 | **1.82** | 0.34 | (0.74) | (0.51) |
+| DNL after calibration, LSB (<= 0.75) | 0.28 | **2.02** | 0.21 | (0.30) | (0.30) |
+| calibration time, us (<= 20) | 14.43 | 14.43 | 14.43 | (14.43) | (14.43) |
+| gain error, % (-2..2) | -0.26..0.42 | **-3.10**..0.22 | -0.40..0.28 | (-0.05..0.28) | (-0.39..0.33) |
+| settling, ns (<= 6) | **50.6** | 3.34 | 3.72 | **55.5** | 2.55 |
+| power, mW (<= 9, tt only) | 4.48 | | | | |
+| INL with the codes used at the other temperature and supply, LSB (project, <= 1.0) | 0.48 | **1.89** | 0.31 | (0.70) | (0.55) |
+
+Project rows of the blocks, same run: comparator decision after CLKC falls
+2.29 ns worst (ss_hot; limit 5 ns); comparator offset sigma 1.01 mV (20 seeds,
+tt; budget 1.4 mV); CLK to switch-gate crossing 0.564 ns worst (ss_cold;
+budget 0.6 ns); comparator static while CAL = 0 and switch gates at their
+rails at every corner.
+
+Worst of the six samples; bold: missed. Figures in brackets were printed by
+runs whose static bench then exited on its own self-checks (deck 2 against
+deck 1 at code 512, and the construction of all codes from DC states,
+reaching 0.033 and 0.032 LSB at the fast corners against 0.02 LSB), so the
+sign-off takes no value from them. ss_cold's misses come from one sample
+(sample 6) whose reference search and MSB searches saw the comparator trip
+0.8 mV apart; the other five samples there reach at most 0.40 LSB INL and
+0.28 LSB DNL. The settling misses at tt and ff_hot are the bias recovering
+from the step's kick. All of these stand in signoff/pending with their
+reasons.
+
+From the same run: after calibration, the calibration logic's bench passes
+34 of 34 cases; the comparator and the driver hold Q and the switch gates at
+their rails; DONE rises 14.43 us after the reset release at every corner.
+Before calibration (trims at mid code, RND off) the settle and power benches
+run; the datasheet's before-and-after table waits for the model (pending).
+
+Run time of one bench run at tt, one ngspice thread (wall time of the same
+run on a loaded 8-core machine): static 8.0 minutes (calibration transient
+4.7, the two DC decks 1.6 each; the plan's budget 5), settle 1.6 (budget 2),
+power 6.4 (budget 5).
+
+Gate area of the current sources (hand count from the netlists): LSB array
+64 units of 16 um2 = 1,024 um2; MSB and reference main segments 929 units =
+14,864 um2; trim DACs and rounding units 13,990 um2. The LSB unit is sized for
+DNL without calibration (sigma(I)/I 0.70 %, 60 instances at tt), the MSB
+segments for output impedance with the same unit device, their matching left
+to the trims.
 
 ## Sign-off
 
@@ -101,4 +150,13 @@ and the SKY130 kit come with it; the Python packages are installed by
 
 ## Status
 
-STATUS_TEXT
+First cut of the whole circuit (issue: the whole blucaldac circuit, first
+cut, working at the typical corner in CI): every block is a transistor-level
+subcircuit, the logic runs in the transient through d_cosim, and the static,
+settle and power benches run at all five corners. At tt the project row
+inl_tt (6 samples) is met. Not met yet or not built yet, each with its reason
+in signoff/pending: the corner rows above, the model and the agree bench, the
+drawn and extracted array, the logic's flow, the datasheet and the edge runs
+of the design review. The design failures met on the way, with cause and
+fix, are in docs/failures.md; the review table (DR1 to DR12) in docs/review.md;
+the cases of the second review of the plan in doc/design_review.rst.

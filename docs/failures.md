@@ -62,9 +62,26 @@ name the run that made them; all are schematic simulations unless stated.
   the sources' drain overlap carries that onto VBN, which recovers through
   the reference diode and 10 kohm into some 250 pF.
 - Fix, first cut: deck 1 holds code 512 for 1.2 us before it takes the
-  currents. Open: a stiffer bias (decoupling or a buffer on VBN and VBC);
+  currents. The same recovery fails the settle row at tt (50.6 ns) and ff_hot
+  (55.5 ns): the output drifts about 0.5 LSB for tens of ns after a
+  full-scale step. 21 pF more on VBC alone changed tt's figure by nothing
+  (50.3 ns) and ff_hot's to 40.3 ns (settle bench, a development copy). Open: a stiffer bias (decoupling or a buffer on VBN and VBC);
   the code-dependent bias kick is also a distortion term for the model
   (pending bias_recovery).
+
+## Comparator threshold differs between the reference search and the MSB searches (open)
+- Seen: at ss_cold, mismatch sample 6 of the sign-off run, every MSB trim
+  ended at code 9 (others near 15) and the MSB cells stood 1.7 LSB below the
+  binary group: INL 1.82 LSB, DNL 2.02 LSB, gain error -3.1 %. Read from the
+  output voltages before each decision: the comparator tripped at
+  V(OUTP) - V(OUTN) = -1.45 mV in the reference search and at -0.63 mV in the
+  search of cell 0; the offset that should cancel between the two searches
+  differs by 0.8 mV.
+- Cause: not isolated yet. The leading candidate is the comparator's kick at
+  the decision (0.53 mV differential at the clock edges, comparator bench)
+  against source impedances that differ between the searches: the binary
+  group on OUTP in the reference search, one MSB cell in the cell searches.
+- Fix: open (pending cal_offset_step).
 
 ## Direct .dc of all 1024 codes too slow (static bench)
 - Seen: about 1 s a code: 17 minutes a run (tt, 128 codes timed), against the
