@@ -75,11 +75,11 @@ sign-off takes no value from them. ss_cold's misses come from one sample
 from the step's kick. All of these stand in signoff/pending with their
 reasons.
 
-From the same run: after calibration, the calibration logic's bench passes
-34 of 34 cases; the comparator and the driver hold Q and the switch gates at
-their rails; DONE rises 14.43 us after the reset release at every corner.
-Before calibration (trims at mid code, RND off) the settle and power benches
-run; the datasheet's before-and-after table waits for the model (pending).
+From the same run: the calibration logic's bench passes 34 of 34 cases, and
+DONE rises 14.43 us after the reset release at every corner. The settle and
+power benches run with the trims at mid code and RND off, not with found
+codes; a table of every figure before and after calibration waits for the
+datasheet (pending).
 
 Run time of one bench run at tt, one ngspice thread (wall time of the same
 run on a loaded 8-core machine): static 8.0 minutes (calibration transient
