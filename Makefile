@@ -1,12 +1,6 @@
-# blucaldac top-level Makefile.
-#   make rtl-test   bench of the calibration logic (Icarus Verilog)
-#   make cosim      d_cosim library of the logic for ngspice (Verilator)
-#   make run        the main job: calibrate at tt, sweep all codes, print
-#                   INL/DNL and the trim codes (static bench, schematic)
-#   make test       everything CI runs: pytest, the logic bench, the whole
-#                   sign-off run (ends in SIGNOFF OPEN while rows are pending)
-#   make decks      regenerate benches/settle.sp and benches/power.sp
-#   make clean      remove build/
+# ------------------------------------------------------------------------------
+# Makefile: builds, main job and tests of blucaldac
+# ------------------------------------------------------------------------------
 # Everything is written under build/ (git-ignored). Needs no HOME.
 
 BUILD    ?= build

@@ -1,19 +1,12 @@
-cal_behav: calibration logic through d_cosim against a behavioural DAC and comparator
-* Proves the hookup of benches/cal_logic.inc (rtl/bcd_cal.sv, `make cosim`)
-* end to end without transistors, N = 1 (NAVG = 0). The DAC follows
-* blucaldac architecture (Budgets, trim rows; Blocks): reference 44 LSB + 0.3125 LSB
-* x TRIM_R, MSB 59 LSB + 0.3125 LSB x TRIM_M, rounding unit 0.15625 LSB,
-* binary cells 1..32 LSB, dummy 1 LSB, each with a fixed error below; every
-* enabled cell but the reference steers to OUTP while CAL = 1 (bench D = 0),
-* the reference to OUTN; 200 ohm loads to VDD. The comparator follows
-* the logic's header (rtl/bcd_cal.sv): CMP = 1 when V(OUTP) - V(OUTN) + vos > 0, transparent while
-* CLKC is low, held while it is high.
-* Prints cal_time_us (RST_N rising through vdd/2 to DONE rising through
-* vdd/2), the found codes, ERR and DONE, the codes expected from the errors
-* (largest code whose decision keeps the bit, then the offset referred to
-* the outputs), and codes_wrong (found codes that differ from expected).
-* Quits with status 1 when DONE never rises (library missing or logic dead).
-
+* ------------------------------------------------------------------------------
+* cal_behav.sp: calibration logic against a behavioural DAC
+* ------------------------------------------------------------------------------
+* Hookup of benches/cal_logic.inc end to end without transistors, N = 1.
+* Cells as datasheet section 4, each with a fixed error below; every enabled
+* cell but the reference steers to OUTP while CAL = 1, the reference to OUTN;
+* 200 ohm loads. CMP = 1 when V(OUTP) - V(OUTN) + vos > 0, transparent while
+* CLKC is low. codes_wrong counts found codes that differ from the codes
+* expected from the errors. Exit 1 when DONE never rises.
 .include $ROOT/benches/cal_logic.inc
 
 .param lsb=1.953125u rl=200 vos=1m

@@ -1,15 +1,12 @@
-bcd_comparator bench: decision time and polarity at 0.5 LSB, kick, CAL = 0 quiet, input capacitance
+* ------------------------------------------------------------------------------
+* comparator.sp: decision time, polarity, kick and quiet state
+* ------------------------------------------------------------------------------
 .include $ROOT/cells/bcd_comparator.spice
-* Figures: tq_ns (falling CLKC edge to Q, worst of five decisions), q_wrong,
-* kick at the inputs (CAL = 1), supply current, CAL = 0 quiet window,
-* input capacitance.
-* Inputs: OUTP/OUTN as the comparator sees them in calibration: 200 ohm to a
-* source at a common mode of VDD - 25 mV, plus the 1 pF bench load of each
-* output. Differential +-0.39 mV (0.5 LSB at 200 ohm), sign alternating each
-* CLKC cycle (changed at the rising edge, as the logic does), so Q toggles at
-* every decision and both polarities are timed. CAL = 1 for six decisions
-* (falling edges at 50, 150, ... 550 ns), then CAL = 0 from 600 ns (a rising
-* edge) with CLKC still running and the inputs held: the quiet window.
+* Inputs as in calibration: 200 ohm to a common mode of VDD - 25 mV plus the
+* 1 pF bench load per side; +-0.39 mV (0.5 LSB), sign alternating each CLKC
+* cycle, changed at the rising edge as the logic does. CAL = 1 for six
+* decisions (falling edges at 50 .. 550 ns), then CAL = 0 from 600 ns with
+* CLKC running and the inputs held.
 VDD vdd 0 {vdd}
 VDIF dif 0 PWL(0 0.39m 100n 0.39m 100.2n -0.39m 200n -0.39m 200.2n 0.39m
 + 300n 0.39m 300.2n -0.39m 400n -0.39m 400.2n 0.39m 500n 0.39m 500.2n -0.39m)

@@ -1,13 +1,13 @@
-bcd_comparator offset: trip point by a binary search on the input difference
+* ------------------------------------------------------------------------------
+* comparator_offset.sp: input offset by binary search
+* ------------------------------------------------------------------------------
 .include $ROOT/cells/bcd_comparator.spice
-* One mismatch draw a run (the seed is the run's). Inputs as in calibration:
-* 200 ohm and the 1 pF bench load per side from a common mode of VDD - 25 mV,
-* differential VD = V(INP) - V(INN) held on a 1 F integrator node vd.
-* Binary search, one decision a CLKC cycle (100 ns, falling edge at 50 ns):
-* in 80..90 ns of cycle k, after Q has settled and before the rising edge,
-* vd moves by 8 mV / 2^k, down when Q = 1 (V(INP) > V(INN) + offset), up when
-* Q = 0. 14 decisions span +-16 mV and end within 1 uV of the trip point:
-* offset_mv = vd at the end, the input difference at which Q changes.
+* One mismatch draw a run. Inputs as in calibration: 200 ohm and 1 pF per
+* side from VDD - 25 mV; the difference vd sits on a 1 F integrator node.
+* One decision a CLKC cycle: in 80..90 ns of cycle k vd moves by 8 mV / 2^k,
+* down when Q = 1, up when Q = 0; 14 decisions end within 1 uV of the trip
+* point. The search assumes a monotonic comparator (comparator_transfer
+* bench).
 VDD vdd 0 {vdd}
 VCLKC clkc 0 PULSE({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 VCAL cal 0 {vdd}

@@ -1,12 +1,12 @@
-bcd_driver bench: CLK to switch-gate crossing, crossing level, S node, static rails, park
+* ------------------------------------------------------------------------------
+* driver.sp: CLK to switch crossing, rails, feedthrough, park
+* ------------------------------------------------------------------------------
 .include $ROOT/cells/bcd_clkbuf.spice
 .include $ROOT/cells/bcd_driver.spice
-* bcd_clkbuf drives the CK of one MSB driver under test (wsw = 16, S fed by an
-* ideal 125 uA sink, OUTP/OUTN to VDD through 200 ohm plus the 1 pF bench
-* load each); the CK inputs of the other 22 drivers are their charge-equivalent
-* capacitance, 22 x 5.95 fF (one bcd_driver's CK charge per full swing, rising
-* and falling, measured at tt and ss_hot: 5.92-6.01 fF), plus 30 fF of CK
-* wiring (estimate): 160 fF. CAL = 0.
+* bcd_clkbuf drives the CK of one MSB driver (wsw = 16, S fed by an ideal
+* 125 uA sink, 200 ohm and 1 pF per output). The other 22 drivers' CK inputs
+* are their charge-equivalent capacitance, 22 x 5.95 fF (measured at tt and
+* ss_hot), plus 30 fF of estimated wiring: 160 fF. CAL = 0.
 * Timeline (ns):
 *   0..100   CLK 100 MHz (rising 2.5 + 10 k), D toggling at the falling edges
 *   100..140 CLK held low, D still toggling: latch holds, gates static

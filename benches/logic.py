@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# logic.py: calibration logic bench as a command bench
+# ------------------------------------------------------------------------------
 """Command bench for the calibration logic: builds and runs the logic bench
 (rtl/tb_bcd_cal.sv, Icarus Verilog) in $SIGNOFF_DIR and prints its counts as
 figures: logic_passed, logic_failed. The bench's closing line must read

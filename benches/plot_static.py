@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# plot_static.py: INL and DNL against code, as a PNG
+# ------------------------------------------------------------------------------
 """Plots INL and DNL against code from a static bench table (the bench's
 static_table.txt) into a small PNG for the datasheet:
     python3 benches/plot_static.py TABLE OUT.png

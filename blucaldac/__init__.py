@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# __init__.py: blucaldac Python package
+# ------------------------------------------------------------------------------
 """blucaldac: static linearity, spectrum and strict result files for the
 blucaldac 10-bit current-steering DAC (benches, model and datasheet)."""
 

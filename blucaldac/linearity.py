@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# linearity.py: INL, DNL and gain error from static currents
+# ------------------------------------------------------------------------------
 """Static linearity of the DAC from its code-to-current table.
 
 Specification, "How each row is measured", rows inl, dnl, gain_error:

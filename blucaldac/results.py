@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# results.py: strict readers and writers of result files
+# ------------------------------------------------------------------------------
 """Strict result files: the static bench's code table, ngspice wrdata output,
 and the figures printed for sign-off and recorded for the datasheet.
 

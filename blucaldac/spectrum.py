@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# spectrum.py: SFDR of a coherent record
+# ------------------------------------------------------------------------------
 """SFDR of a coherent record.
 
 Specification, row model_sfdr: tone at bin k of an N-point record (401 of

@@ -1,13 +1,11 @@
-* bcd_clkbuf: clock of the 23 bcd_driver latches of blucaldac.
-*   CK = CLK or CAL, buffered: a NOR2 and one inverter into the CK inputs of
-*   23 drivers (6.0 fF each, charge-equivalent) plus the tree wiring, about
-*   0.16 pF; fan-out about 3 to 4 per stage from the CLK input. CAL = 1 holds every
-*   latch transparent, so calibration needs no CLK. The rising CLK edge is
-*   the DAC's launching edge: the NOR pull-down (parallel NMOS) serves it.
-* Devices: sky130_fd_pr__nfet_01v8 / pfet_01v8, dimensions in um. Junctions:
-* xschem sky130 convention, wf = w/nf, ad = ceil(nf/2)*wf*0.29,
-* as = (floor(nf/2)+1)*wf*0.29, pd = 2*ceil(nf/2)*(wf+0.29),
-* ps = 2*(floor(nf/2)+1)*(wf+0.29).
+* ------------------------------------------------------------------------------
+* bcd_clkbuf.spice: CK = CLK or CAL to the 23 drivers
+* ------------------------------------------------------------------------------
+* Load: 23 driver CK inputs of 6.0 fF each (charge-equivalent) plus wiring,
+* about 0.16 pF; fan-out 3 to 4 a stage. The rising CLK edge launches the
+* data: the NOR's parallel pull-down serves it.
+* Junctions: wf = w/nf, ad = ceil(nf/2)*wf*0.29, as = (floor(nf/2)+1)*wf*0.29,
+* pd = 2*ceil(nf/2)*(wf+0.29), ps = 2*(floor(nf/2)+1)*(wf+0.29).
 .subckt bcd_clkbuf CLK CAL CK VDD VSS
 XMN1 CKN CLK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NOR pull-down on CLK: the launching edge, drives the 30 um inverter
 XMN2 CKN CAL VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ CAL = 1 forces CK high

@@ -1,52 +1,26 @@
-* bcd_comparator: calibration comparator of blucaldac.
-* A static preamplifier (NMOS pair, poly loads, gain 6.5 to 9) ahead of a
-* StrongARM latch, whose outputs are buffered by one inverter each into a NOR
-* SR latch that holds Q.
-*   Q = 1 when V(INP) > V(INN)   (the logic's header (rtl/bcd_cal.sv); INP = OUTP, INN = OUTN).
-*   CLKC is inverted inside: the StrongARM evaluates while CLKC is low and
-*   resets while CLKC is high (DR5); Q is valid from the falling edge and held
-*   by the SR latch through the next rising edge, where the logic samples it.
-*   CAL = 0 gates the internal clock off (the StrongARM stays in reset) and
-*   switches the preamp's bias off: no current, every node static (the pair's
-*   common source PS drifts by sub-threshold current only), Q static and
-*   nothing kicks OUTP/OUTN (DR11).
-* Why a preamp: the inputs sit 25 to 120 mV below VDD in calibration, so an
-* NMOS StrongARM pair there runs at a large overdrive and gives a gain of
-* about 1.5 before the latch: 3.1 mV offset sigma (first cut). The preamp's
-* pair runs at 30 uA a side near weak inversion (gm/I about 20/V) into
-* 13.6 kohm loads: gain 7.9 at tt (6.5 at ss_hot and ff_hot, 9.0 at ss_cold and ff_cold);
-* its 0.4 V load drop puts the latch inputs at a common mode where the
-* StrongARM itself works well.
+* ------------------------------------------------------------------------------
+* bcd_comparator.spice: preamplifier, StrongARM and SR latch
+* ------------------------------------------------------------------------------
+* Q = 1 when V(INP) > V(INN). CLKC is inverted inside: the StrongARM
+* evaluates while CLKC is low and Q holds through the next rising edge.
+* CAL = 0 keeps the StrongARM in reset and the preamplifier's bias off: every
+* node static, nothing kicks OUTP/OUTN in use (datasheet section 4.8).
+* Why a preamplifier: the inputs sit 25 to 120 mV below VDD in calibration,
+* where an NMOS StrongARM pair has a gain of about 1.5 before the latch and
+* gave 3.1 mV offset sigma (first cut). The preamplifier's pair runs near weak
+* inversion (gm/I about 20/V) into 13.6 kohm: gain 6.5 to 9 over corners.
 * Bias: IB = (VDD - VGS(XMB0)) / RB, about 8.5 uA at tt; the tail mirrors it
-* 7.2 times. Both loads are the same poly as RB, so the load drop
-* 3.6 * IB * RL / RB = 0.43 * (VDD - VGS) tracks the resistor corner.
-* Static current while CAL = 1 (preamp and bias, benches/comparator.sp):
-* 62 uA at ss_hot, 77 uA at tt, 97 uA at ff_cold; under 0.1 uA while CAL = 0.
-* Offset (Pelgrom, kit models_global.spice: sw_mm_vth0 nfet_01v8 = 3.356 mV um
-* per device): preamp pair w*l = 40 um2, sqrt(2) * 3.356 / sqrt(40) = 0.75 mV;
-* the kit's mismatch run shows about 0.9 mV for the pair. Loads: res_high_po
-* 2.06 % um / sqrt(1.41 * 57.7) = 0.23 % each, times I/gm = 50 mV and
-* sqrt(2): 0.16 mV. The StrongARM's offset divided by the preamp gain adds
-* the rest (0.3 mV). Development Monte Carlo, benches/comparator_offset.sp
-* (binary search of the trip point, one seed a run): tt seeds 1..40 sigma
-* 0.99 mV, worst 2.05 mV; ss_hot and ff_cold seeds 1..10 sigma 1.04 and
-* 0.95 mV; budget 1.4 mV.
-* Noise: the preamp is static; its .noise (differential output, referred by
-* the DC gain, 10 kHz..10 GHz, 200 ohm sources excluded, CLKC high) gives
-* 75 uV rms at tt, 94 and 96 uV at ss_hot and ff_hot (over the 80 uV budget),
-* 61 and 62 uV at ss_cold and ff_cold; the StrongARM's own noise, divided by
-* the preamp gain, is not in it. The capacitors XMC1/XMC2 limit the bandwidth
-* to 23-34 MHz (tau 5-7 ns: settled to 0.1 % in the 45 ns between a rising
-* edge and the next decision).
-* Input capacitance (benches/comparator.sp, .ac at 10 MHz; tt, ss_hot,
-* ff_cold): CAL = 0 (normal use) 80-85 fF; CAL = 1 with the other input held
-* 145-156 fF; CAL = 1 driven differentially 214-238 fF a side (the pair's gate,
-* w*l = 40 um2 for offset). XMN1/XMN2 cancel most of the pair's gate-drain
-* Miller capacitance.
-* Devices: sky130_fd_pr__nfet_01v8 / pfet_01v8, dimensions in um (the kit's
-* scale). Junctions: xschem sky130 convention, finger width wf = w/nf,
-*   ad = ceil(nf/2)*wf*0.29, as = (floor(nf/2)+1)*wf*0.29,
-*   pd = 2*ceil(nf/2)*(wf+0.29), ps = 2*(floor(nf/2)+1)*(wf+0.29).
+* 7.2 times; loads and RB are the same poly, so the load drop tracks the
+* resistor corner.
+* Offset by Pelgrom (models_global.spice, sw_mm_vth0 nfet_01v8 = 3.356 mV um):
+* pair w*l = 40 um2 gives 0.75 mV; loads 0.16 mV; the StrongARM over the
+* preamplifier's gain 0.3 mV. Offset bench (benches/comparator_offset.sp,
+* schematic, first cut): sigma 0.99 mV over tt seeds 1..40 (target 1.4 mV).
+* Noise: .noise of the preamplifier (development deck, first cut) 75 uV rms at
+* tt, 94 and 96 uV at ss_hot and ff_hot, over the 80 uV target; XMC1/XMC2 set
+* its bandwidth to 23-34 MHz.
+* Junctions: wf = w/nf, ad = ceil(nf/2)*wf*0.29, as = (floor(nf/2)+1)*wf*0.29,
+* pd = 2*ceil(nf/2)*(wf+0.29), ps = 2*(floor(nf/2)+1)*(wf+0.29).
 .subckt bcd_comparator INP INN CLKC CAL Q VDD VSS
 
 * ---- preamplifier, on only while CAL = 1 (CALB low) ----

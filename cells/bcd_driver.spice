@@ -1,39 +1,26 @@
-* bcd_driver: per-cell input select, retiming latch, cross-coupled switch
-* driver and NMOS switch pair of blucaldac.
-*   latch input = D or CAL; the latch is transparent while CK is high and
-*   holds while CK is low (a static jam latch: two pass gates into a weak
-*   cross-coupled inverter pair, so no node floats with CK held at either
-*   level); EN = 0 parks the cell: both switch gates low, and the cell's
-*   current goes to VDD through a third switch (the dump, gate ENB); EN = 1
-*   steers S to OUTP when the latched (D or CAL) = 1, else to OUTN.
+* ------------------------------------------------------------------------------
+* bcd_driver.spice: latch, switch driver and switch pair of a cell
+* ------------------------------------------------------------------------------
+* Truth table (datasheet section 4.4): EN = 0 parks the cell, both switch
+* gates low and its current dumped to VDD; EN = 1 steers S to OUTP when the
+* latched (D or CAL) = 1, else to OUTN. The latch is transparent while CK is
+* high.
+* Hazard: an .op with CK low finds the jam latch at its metastable point
+* (M = MB); start transients with CK high.
 * Why a dump and not a stopped current: a stopped cell's source drops into
-*   triode and its gate charge changes by about a third of Cox*W*L*Vov. The
-*   first static run, with stopped cells, saw VBN rise 37 mV during
-*   calibration and stay 28 mV up 2 us after CAL fell (15 MSB cells turned on
-*   at once): every cell 20 % high, and a 2.8 us recovery against a 1.6 us
-*   wait (DR4). A dumped cell stays in saturation, so enables move no bias
-*   charge, and the array draws the same current in calibration as in use,
-*   so the ground drop is the same in both (DR9).
-* Switch-gate driver: GP = EN and (MB or not GN), GN = EN and (M or not GP),
-* each an OAI21 (HP, HN) plus an inverter. A gate rises as soon as it is
-* commanded, but falls only after the other gate is high: the crossing sits
-* above mid-supply and both switches are never off together. The OAI
-* pull-downs (gate rise) are wider than the stacked pull-ups (gate fall) and
-* the gate inverters' PMOS twice their NMOS, which lifts the crossing further. Switch-gate high level: VDD.
-* wsw: NMOS switch width in um (L minimum). Recommended: 16 for an MSB cell
-* (125 uA), max(0.42, 16 * I / 125 uA) below it (same current density), 0.42
-* for the 1 LSB cell; the lead sets it per cell. Switch source at 125 uA,
-* gate at VDD, drain at VDD - 0.47 V (development .op of one switch, not a
-* project bench): wsw = 16 gives 0.78 V at ss_cold (1.71 V), 0.85 V at
-* ss_hot, 0.93 V at tt; 32 gives only 0.81 V at ss_cold, so the planned
-* 0.9 V at ss_cold is out of reach with nfet_01v8 and a VDD gate level.
-* Switch junctions per nf = 1 (an upper bound for a fingered layout).
-* An .op with CK low finds the jam latch at its metastable point (M = MB);
-* the first CK high resolves it (tool notes: take states from a transient).
-* Devices: sky130_fd_pr__nfet_01v8 / pfet_01v8, dimensions in um. Junctions:
-* xschem sky130 convention, wf = w/nf, ad = ceil(nf/2)*wf*0.29,
-* as = (floor(nf/2)+1)*wf*0.29, pd = 2*ceil(nf/2)*(wf+0.29),
-* ps = 2*(floor(nf/2)+1)*(wf+0.29).
+* triode and its gate charge changes by about a third of Cox*W*L*Vov; with
+* stopped cells VBN rose 37 mV in calibration (first static run, tt). A
+* dumped cell stays in saturation, so enables move no bias charge.
+* Switch-gate driver: GP = EN and (MB or not GN), GN = EN and (M or not GP).
+* A gate rises as soon as it is commanded but falls only after the other gate
+* is high, so the crossing sits above mid-supply and both switches are never
+* off together.
+* wsw: switch width in um at l = 0.15; 16 for a 125 uA cell, the same current
+* density below, 0.42 at least. The switch source at 125 uA with the drain at
+* VDD - 0.47 V sits at 0.78 V at ss_cold with wsw = 16 (first-cut .op of one
+* switch, schematic); 32 gives only 0.81 V.
+* Junctions: wf = w/nf, ad = ceil(nf/2)*wf*0.29, as = (floor(nf/2)+1)*wf*0.29,
+* pd = 2*ceil(nf/2)*(wf+0.29), ps = 2*(floor(nf/2)+1)*(wf+0.29).
 .subckt bcd_driver D CAL EN CK S OUTP OUTN VDD VSS wsw=4
 
 * ---- input select: DINB = not(D or CAL), DIN = D or CAL (settle long

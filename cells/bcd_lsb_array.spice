@@ -1,16 +1,12 @@
-* bcd_lsb_array: the binary cells 1, 2, 4, 8, 16, 32 LSB (cells 16..21) and
-* the dummy LSB (cell 22), built from one unit source and cascode
-* (blucaldac architecture, Blocks).
-*
-* Unit source w=2 l=8 at VBN: 1.953 uA, Vov about 0.15 V, sigma(I)/I = 0.70 %
-* (60 separate instances with the kit's mismatch models, tt, first cut),
-* against the budget of 1.5 % that keeps the uncalibrated binary group's DNL
-* at 4 sigma under 0.5 LSB (blucaldac architecture, Budgets: LSB unit matching).
-* Every unit is its own instance, so each draws its own mismatch: the DNL of
-* the binary group is what these cells are sized for.
-* Cascode per cell: n units of w=2 l=0.5 at VBC (its mismatch does not reach
-* the current).
-* Estimated wire load: 10 fF on each S net to its switch pair (first cut).
+* ------------------------------------------------------------------------------
+* bcd_lsb_array.spice: binary cells 1..32 LSB and the dummy LSB
+* ------------------------------------------------------------------------------
+* Unit source w=2 l=8 at VBN: 1.953 uA, sigma(I)/I 0.70 % (first-cut unit
+* bench, schematic: 60 separate instances at tt) against the 1.5 % target of
+* datasheet section 6. Every unit is its own instance so that each draws its own
+* mismatch: copies made with m share one draw.
+* Cascode per cell: n units of w=2 l=0.5 at VBC.
+* CW16..CW22: estimated wire load to the switch pair (not drawn yet).
 .subckt bcd_lsb_array S16 S17 S18 S19 S20 S21 S22 VBN VBC VSS
 * cell 16: 1 LSB
 XU16_0 x16 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,58 +1,229 @@
-Second review of the plan: cases that held
-==========================================
+blucaldac review table
+======================
 
-Cases from the second review of the plan (blucaldac architecture and
-specification) that held for the plan, each in brief, with what the design
-does about it now. The project's review table of the first review is in the
-docs folder (review table, DR1 to DR12); the pending list of the sign-off
-names what is not built yet.
+The project's one table of known failure cases: each with its severity, the
+fix taken (or the reason for none) and the test or run that covers it, with
+its result. Results name their run and source; "pending" means the item
+stands in the sign-off's pending list (signoff/pending) with its reason.
 
-Case 1: trim codes found at one temperature are used at another
----------------------------------------------------------------
+Severity: high (a binding row fails), medium (a row's margin or a target of
+datasheet section 6 fails), low (a bench or document fault).
 
-Held. The trim's mid code is about 5 LSB of every MSB cell, built from trim
-units of another geometry than the LSB unit; if the unit's temperature drift
-differs from the LSB's, every MSB cell moves together when the part runs at
-another temperature than it calibrated at, and the static rows (calibration
-and measurement at one temperature) never see it. A first-cut trim unit of
-one narrow device (w = 0.71, l = 8) moved 15 units by 0.35 LSB against the
-LSB unit between -40 and 125 C at tt.
+1. Review of the calibration scheme (DR1 to DR12)
+------------------------------------------------
 
-Now: the trim unit is a series pair of w = 1.4, l = 8 devices, which moves
-15 units by 0.02 LSB over the same range (the same bench). The MSB segments
-are made of the LSB unit itself (same w and l), so their ratio to the binary
-group does not drift with temperature beyond mismatch. The static bench now
-holds the codes that its calibration found and measures INL and DNL again at
-the other temperature extreme and the other supply limit (deck 3: figures
-inl_use_lsb and dnl_use_lsb, project rows inl_use and dnl_use).
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
 
-Case 2: the agree row cannot find a wrong model search
-------------------------------------------------------
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - DR1
+     - A plain successive approximation truncates: the reference ends up to
+       0.5 LSB low (r1, common to all MSB cells), DNL at the MSB boundaries
+       0.75 to 1.1 LSB.
+     - high
+     - A rounding unit of half a trim step beside each trim DAC, on after its
+       search (datasheet sections 4.2, 5).
+     - Logic bench (RND after each search, codes frozen after it); static
+       bench prints dnl_boundary_lsb. @DR1
+   * - DR2
+     - A reference span sized at 200 ohm covers only +-10.2 mV at 166 ohm
+       against a 4-sigma offset of 12 mV.
+     - high
+     - Comparator offset sigma <= 1.4 mV; 7-bit span +-19.5 LSB; corner
+       ff_cold judged.
+     - Project row cmp_offset (20 seeds, tt). The run with a forced
+       +-4 sigma offset at ff_cold is pending (edge_offset_4sigma). @DR2
+   * - DR3
+     - MSB segments and LSB units of different geometry drift apart by about
+       1 LSB per MSB cell between ss and ff.
+     - high
+     - One unit device for both (w = 2, l = 8); every final trim code within
+       1/8 to 7/8 of its range.
+     - Static bench prints trim_margin_frac at every corner. @DR3
+   * - DR4
+     - Enabling 128 LSB kicks VBN 3.5 mV 50 ns before the first reference
+       decision; waits shorter than the bias's recovery.
+     - high
+     - Step-3 cells enabled at release, 16 cycles of wait, 2 cycles after each
+       swap, 16 before DONE; dump switches keep parked cells in saturation.
+     - Bias recovery bench (project rows); the first reference decision after
+       1 and after 16 cycles and the supply-ramp run are pending
+       (edge_first_decision, edge_reset_ramp). @DR4
+   * - DR5
+     - An NMOS StrongARM strobed by CLKC decides on the rising edge, where
+       the logic samples: every decision one bit late.
+     - high
+     - CLKC inverted inside; Q valid from the falling edge, held through the
+       rising edge.
+     - Project row cmp_decision at every corner. @DR5
+   * - DR6
+     - The static bench's .dc after the transient restarts from t = 0: the
+       reset state is swept.
+     - high
+     - Two decks with one header and netlist; deck 2 holds the found codes
+       as sources and must reproduce deck 1's code-512 currents within
+       0.02 LSB; I(OUTP) + I(OUTN) and switch-gate self-checks.
+     - Static bench exits 1 on a self-check miss. @DR6
+   * - DR7
+     - A model that re-runs the N = 1 search from a measured offset flips
+       codes on a 20 uV threshold error: the agree row would judge thresholds.
+     - high
+     - Agree figure from the model's own search fed trip points found by
+       bisection to 1 uV; the forced-code run a diagnostic.
+     - pending (agree, agree_bench): the model is not built.
+   * - DR8
+     - Majority of 16 leaves 0.31 sigma of noise, and the output-node noise
+       was left out.
+     - medium
+     - Noise per comparison <= 0.12 mV, comparator <= 0.08 mV.
+     - pending (cmp_noise, model): the preamplifier's .noise gives 94 to
+       96 uV at the hot corners (development deck, first cut).
+   * - DR9
+     - A 1 mV ground drop across the array shifts cells by up to 0.45 LSB,
+       unseen by a capacitance-only extraction.
+     - medium
+     - VBN by a Kelvin line from the array's ground centroid; VSS mesh fed
+       from both ends; drop shown by hand from the drawn metal.
+     - Layout notes (layout/README.md). @DR9
+   * - DR10
+     - At 237 ohm the output time constant with 2 pF is 0.47 ns: settling
+       needs 4.5 ns against a 4 ns budget.
+     - medium
+     - Own output capacitance <= 0.73 pF per side; settle target 4.5 ns at
+       ss_hot.
+     - Settle row at every corner. @DR10
+   * - DR11
+     - The comparator's kickback in use lands at 10 MHz beside the 9.8 MHz
+       tone.
+     - medium
+     - Comparator held in reset and unbiased while CAL = 0.
+     - Project row cmp_static_cal0 at every corner; the output spectrum of
+       the power bench is pending (cmp_spur_in_use).
+   * - DR12
+     - A stuck comparator or a trim at its end passes unnoticed.
+     - medium
+     - ERR = 1 when any code ends at 0 or full scale; DONE still rises.
+     - Logic bench, CMP stuck at 0 and at 1 at both N: ERR and DONE rise.
 
-Held for the plan as written: fed the transistors' final codes, the model
-never runs its own search, so a wrong search goes unseen while the model
-rows rely on it. The agree bench is not built yet. Its rule, for when it is:
-the agree figure comes from the model's own N = 1 search, fed the sample's
-cell, trim and comparator values; the run with the transistors' codes forced
-is a diagnostic beside it, never the row. Listed as pending.
+2. Second review of the calibration scheme (cases 1 to 4)
+---------------------------------------------------------
 
-Case 3: reset released during power-up below the minimum supply
---------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
 
-Held: the logic cannot tell a low supply, so a calibration that ends before
-VDD reaches 1.71 V gives wrong codes and DONE rises all the same. Rule of
-use, stated in the datasheet: RST_N stays low until VDD is at least 1.71 V
-and IREF and CLKC run; the 16-cycle wait counts from the release. The
-slow-ramp run of that rule is not built yet and is listed as pending.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - C1
+     - Trim codes found at one temperature are used at another: a trim unit
+       of another geometry than the LSB unit drifts against it (0.35 LSB on
+       15 units from -40 to 125 C with one w = 0.71, l = 8 device, first cut).
+     - high
+     - Trim units of series w = 1.4, l = 8 devices (0.02 LSB over the same
+       range, first-cut stack bench, schematic).
+     - Project rows inl_use and dnl_use: the codes found at the corner, used
+       at the other temperature extreme and supply limit. @C1
+   * - C2
+     - Fed the transistors' codes, the agree row cannot find a wrong model
+       search.
+     - high
+     - The agree figure comes from the model's own search; the forced-code
+       run is a diagnostic beside it.
+     - pending (agree, agree_bench).
+   * - C3
+     - Reset released during power-up below the minimum supply gives wrong
+       codes with DONE high.
+     - medium
+     - Rule of use (datasheet section 8): RST_N low until VDD >= 1.71 V with
+       IREF and CLKC running.
+     - pending (edge_reset_ramp).
+   * - C4
+     - The retiming latch's transparent level and launching edge were not
+       named.
+     - medium
+     - Transparent while CLK high, switching on the rising edge, data launched
+       on the falling edge (datasheet section 8).
+     - Settle and power benches launch data on the falling edge; setup and
+       hold limits pending (data_setup_hold).
 
-Case 4: input data timing of the retiming latch
------------------------------------------------
+3. Review of the first cut (R1 to R9)
+-------------------------------------
 
-Held: the plan named neither the latch's transparent level nor the launching
-edge. Now: the latch is transparent while CLK is high, the cells switch on
-the rising CLK edge, and T and B must be stable from a setup time before the
-rising edge to a hold time after the falling edge, so the user launches them
-on the falling edge. The settle and power benches change data 2.5 ns after
-the falling edge. The setup and hold limits themselves are not yet
-characterised, nor are the benches run with data at those limits: listed as
-pending.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - R1
+     - tmax 10 ns with xtrtol=7 put 12 to 14 points through each StrongARM
+       decision: decisions non-monotonic in the input; at ss_cold sample 6
+       the reference and MSB searches tripped 0.8 mV apart, every MSB code 9,
+       INL 1.82 LSB.
+     - high
+     - The calibration transient bounds its time step through each decision
+       window.
+     - Comparator transfer bench under the same options (project row, every
+       corner, 6 samples). @R1
+   * - R2
+     - The settle bench started with CLK low: every jam latch metastable at
+       the operating point; its resolution kicked the bias and gave 50.6 ns
+       (tt) and 55.5 ns (ff_hot).
+     - high
+     - Transient benches start with the latches transparent; a run that
+       drifts before its step is void.
+     - Settle bench at every corner. @R2
+   * - R3
+     - The unit source's drain sat 31 mV above saturation at tt.
+     - high
+     - Bias redesigned (datasheet section 4.6).
+     - Headroom bench (project rows, every corner). @R3
+   * - R4
+     - VBC a 37 kohm node, VBN behind 10 kohm: microsecond tails after each
+       enable change and code step.
+     - high
+     - Low-impedance VBN and VBC (datasheet section 4.6).
+     - Bias recovery bench (project rows). @R4
+   * - R5
+     - The binary trims' major carry over the 0.05 LSB DNL target at
+       4 sigma.
+     - medium
+     - 7-bit unit on eight times the gate area (datasheet section 4.2).
+     - Trim Monte Carlo bench (project rows trim_carry7, trim_carry5). @R5
+   * - R6
+     - Settling judged against a mean that still moves.
+     - medium
+     - Final value after a long hold.
+     - Settle post script and its tests (tests/test_settle_post.py). @R6
+   * - R7
+     - Measurement code without tests: settle post, the construction of all
+       codes from DC states, the peak and worst-spur picks, a file read
+       without its row count.
+     - medium
+     - Tests with known answers.
+     - tests/test_settle_post.py, tests/test_static_superpose.py,
+       tests/test_peaks.py. @R7
+   * - R8
+     - The pending list lacked keys for planted faults, before-calibration
+       figures, the other CLK edge's feedthrough and the comparator's spur in
+       use; its headroom row quoted a figure no document gives.
+     - low
+     - Pending list completed and corrected.
+     - signoff/pending.
+   * - R9
+     - Comments and documents cited documents outside the project.
+     - low
+     - The datasheet carries the design description; files cite its
+       sections.
+     - Reading of the tree (git grep).

@@ -1,19 +1,14 @@
-// bcd_cal: power-up calibration sequencer of blucaldac.
+// ------------------------------------------------------------------------------
+// bcd_cal.sv: power-up calibration sequencer
+// ------------------------------------------------------------------------------
+// Every output is a flop that changes on the rising CLKC edge; CMP is sampled
+// on the rising edge (the comparator decided in the low phase before it).
 //
-// Runs the sequence of blucaldac architecture, "Calibration sequence": reference
-// search on TRIM_R against the binary group, then one search a MSB cell on
-// its TRIM_M against the reference, each search followed by its rounding
-// unit (RND), then normal enables and DONE. One comparison a CLKC cycle.
-//
-// Timing (the IP's interface): every output is a flop that changes on the
-// rising CLKC edge; CMP is sampled on the rising edge, i.e. the value the
-// comparator decided in the low phase just before it.
-//
-// Cycle count. E0 is the first rising CLKC edge with RST_N high; E(n) is the
+// Cycle count. E0 is the first rising CLKC edge with RST_N high; E(n) the
 // n-th rising edge after it. With N comparisons a bit (N = 1 or 16):
-//   E0                      cells 15..22 enabled (step 2)
+//   E0                      cells 15..22 enabled
 //   E1 .. E16               16 wait cycles; no decision is used
-//   E17 .. E(16+7N)         TRIM_R decisions, N a bit, MSB first (step 3);
+//   E17 .. E(16+7N)         TRIM_R decisions, N a bit, MSB first;
 //                           at E(16+7N) the last bit and RND[15] = 1 are set
 //                           and cell 0 is swapped in
 //   cell k, swapped in at S = E(16+7N+k(2+5N)): S+1, S+2 settle (2 cycles),
@@ -23,15 +18,11 @@
 //                           swapped in
 //   16 cycles later         DONE = 1 (and ERR)
 // so DONE rises at E(16 + 7N + 15(2 + 5N) + 16): E144 at N = 1, E1374 at
-// N = 16, exactly the totals of the architecture (144 and 1374 cycles from
-// E0). The decision sampled at E(n) was made in the low phase of cycle n-1
-// (the cycle starting at E(n-1)), so each wait gives the new configuration
-// full cycles before the first decision that is used.
+// N = 16 (datasheet section 5).
 //
-// RST_N asserts asynchronously at any time (step 1: "Reset may come at any
-// time, also mid-conversion"); its release is taken at the next rising edge,
-// so RST_N must be released with setup time to CLKC (no synchronizer inside:
-// one would move E0 and the plan counts from the first edge).
+// Hazard: RST_N asserts asynchronously at any time, but its release is taken
+// at the next rising edge with no synchronizer: it must be released with
+// setup time to CLKC.
 
 // verilator lint_off DECLFILENAME
 module bcd_cal_core (
@@ -48,18 +39,17 @@ module bcd_cal_core (
   output logic        err
 );
 
-  // Enable patterns (cell index of blucaldac architecture, "Blocks": 0..14 MSB,
+  // Enable patterns (cell index of datasheet section 4: 0..14 MSB,
   // 15 reference, 16..21 binary, 22 dummy).
   localparam logic [22:0] EN_PARK = 23'h000000;
-  // architecture, Calibration sequence, steps 2-3: reference (to OUTN)
+  // steps 2-3: reference (to OUTN)
   // against the binary group and the dummy (to OUTP)
   localparam logic [22:0] EN_REF  = 23'h7F8000;
-  // architecture, Calibration sequence, step 5: MSB and binary cells on,
+  // step 5: MSB and binary cells on,
   // reference and dummy parked
   localparam logic [22:0] EN_NORM = 23'h3F7FFF;
-  // mid codes (architecture, Calibration sequence, step 1): 16 = 64 LSB
-  // for a MSB cell, 64 = 64 LSB for the reference (architecture, Budgets:
-  // trim rows). They are also the first SAR trial, so no extra cycle is
+  // mid codes (step 1): 16 = 64 LSB for a MSB cell, 64 = 64 LSB for the
+  // reference (datasheet section 6). They are also the first SAR trial, so no extra cycle is
   // needed to load it.
   localparam logic [4:0]  TM_MID  = 5'd16;
   localparam logic [6:0]  TR_MID  = 7'd64;
@@ -85,8 +75,7 @@ module bcd_cal_core (
 
   // Majority of this bit, counting the sample of this edge. N = 1: the
   // sample itself. N = 16: more than 8 ones; a tie (8 of 16) counts as
-  // CMP = 0, the comparator's own polarity (architecture, Calibration
-  // sequence, "Majority at N = 16"), so it cancels like an offset.
+  // CMP = 0, the comparator's own polarity, so it cancels like an offset.
   logic [4:0] ones_now;
   logic       last_rep;
   logic       decision;
@@ -98,7 +87,7 @@ module bcd_cal_core (
   // CMP = 0 (reference on OUTN still below the binary group on OUTP);
   // step 4 keeps the trial TRIM_M bit on CMP = 1 (cell k on OUTP still below
   // the reference). Both keep the largest code whose current stays below
-  // its target, and RND turns that truncation into rounding (DR1).
+  // its target, and RND turns that truncation into rounding.
   logic [6:0] tr_next;
   logic [4:0] tm_cur, tm_next;
   assign tm_cur = trim_m[5*kcell +: 5];
@@ -112,7 +101,7 @@ module bcd_cal_core (
     if (bitn != 3'd0) tm_next[bitn - 3'd1] = 1'b1;
   end
 
-  // ERR (DR12): a final code at 0 or full scale means a stuck comparator or
+  // ERR: a final code at 0 or full scale means a stuck comparator or
   // a trim out of range; DONE still rises.
   logic end_code;
   always_comb begin
@@ -124,7 +113,7 @@ module bcd_cal_core (
 
   always_ff @(posedge clkc or negedge rst_n) begin
     if (!rst_n) begin
-      // architecture, Calibration sequence, step 1: CAL = 1, all parked,
+      // step 1: CAL = 1, all parked,
       // mid codes, RND = 0, DONE = ERR = 0
       st     <= ST_RESET;
       cnt    <= 4'd0;
@@ -143,9 +132,9 @@ module bcd_cal_core (
     end else begin
       case (st)
         ST_RESET: begin
-          // E0, architecture, Calibration sequence, step 2: enable now the
+          // E0, step 2: enable now the
           // configuration that step 3 compares, so the 16 cycles cover both
-          // bias start-up and its settling (DR4)
+          // bias start-up and its settling
           en  <= EN_REF;
           n16 <= navg;
           cnt <= 4'd0;
@@ -170,8 +159,8 @@ module bcd_cal_core (
             ones   <= 5'd0;
             if (bitn != 3'd0) bitn <= bitn - 3'd1;
             else begin
-              // step 3 done: rounding unit on only now (DR1), then
-              // architecture, Calibration sequence, step 4 for k = 0:
+              // step 3 done: rounding unit on only now, then
+              // step 4 for k = 0:
               // binary group and dummy parked, cell 0 to OUTP, reference
               // stays on OUTN
               rnd[15] <= 1'b1;
@@ -183,7 +172,7 @@ module bcd_cal_core (
           end
         end
         ST_SETTLE: begin
-          // 2 cycles after each swap (DR4)
+          // 2 cycles after each swap
           if (cnt == 4'd1) begin
             st   <= ST_CELLS;
             bitn <= 3'd4;
@@ -201,11 +190,11 @@ module bcd_cal_core (
             ones <= 5'd0;
             if (bitn != 3'd0) bitn <= bitn - 3'd1;
             else begin
-              rnd[kcell] <= 1'b1;  // DR1: after the search, not before
+              rnd[kcell] <= 1'b1;  // after the search, not before
               cnt        <= 4'd0;
               if (kcell == 4'd14) begin
-                // architecture, Calibration sequence, step 5: normal
-                // operation; the bias recovers for 16 cycles (DR4)
+                // step 5: normal
+                // operation; the bias recovers for 16 cycles
                 cal <= 1'b0;
                 en  <= EN_NORM;
                 st  <= ST_FINAL;
@@ -278,7 +267,7 @@ module bcd_cal_cosim (
   output logic [30:0] dout1,    // dout[61:31]
   output logic [30:0] dout0     // dout[30:0]
 );
-  // reset state of blucaldac architecture, Calibration sequence, step 1, in the
+  // reset state of step 1 (datasheet section 5), in the
   // dout map: ERR, DONE, RND = 0, TRIM_R = 64, TRIM_M = 16, EN = 0, CAL = 1
   localparam logic [123:0] DOUT_RESET =
     {1'b0, 1'b0, 16'h0000, 7'd64, {15{5'd16}}, 23'h000000, 1'b1};

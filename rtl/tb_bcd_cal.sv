@@ -1,19 +1,12 @@
-// tb_bcd_cal: bench of the calibration sequencer (rtl/bcd_cal.sv), Icarus
-// Verilog (iverilog -g2012). Run: make rtl-test.
-//
-// The DUT is the packed top bcd_cal, so the bit map of the logic's header (rtl/bcd_cal.sv) is
-// exercised. Around it: a behavioural DAC of known cell errors (currents in
-// LSB) and a comparator with an offset x (as a current, LSB) that decides as
-// the logic's header (rtl/bcd_cal.sv) says: CMP = 1 when I(OUTP) < I(OUTN) + x, evaluated 5 ns
-// after the falling CLKC edge, held through the rising edge.
-//
-// Expected codes are found here by a direct scan over all codes (the largest
-// code whose decision keeps the bit), not by a SAR, so the DUT's search is
-// checked against an independent reading of blucaldac architecture, "Calibration
-// sequence". Every rising edge is also checked against the schedule of that
-// section (EN, CAL, RND, DONE, codes frozen once RND is set: DR1).
-// Random draws use fixed seeds. Last line: "N passed, N failed"; exit code 1
-// on any failure.
+// ------------------------------------------------------------------------------
+// tb_bcd_cal.sv: self-checking bench of the calibration sequencer
+// ------------------------------------------------------------------------------
+// Around the packed top bcd_cal: a behavioural DAC of known cell errors (LSB)
+// and a comparator with an offset x (a current, LSB): CMP = 1 when
+// I(OUTP) < I(OUTN) + x, evaluated 5 ns after the falling CLKC edge.
+// Expected codes come from a direct scan over all codes, not from a SAR, so
+// the search is checked against an independent reading of datasheet section 5.
+// Fixed seeds. Last line: "N passed, N failed"; exit code 1 on any failure.
 
 `timescale 1ns/1ps
 
@@ -39,7 +32,7 @@ module tb_bcd_cal;
   endfunction
 
   // ------------------------------------------------- DAC and comparator
-  // Cell currents in LSB (blucaldac architecture, Budgets): reference 44 + 0.3125
+  // Cell currents in LSB (datasheet section 6): reference 44 + 0.3125
   // TRIM_R, MSB 59 + 0.3125 TRIM_M, rounding unit 0.15625, binary cells
   // 2^j, dummy 1; each plus its error.
   real e_ref, e_m[15], e_b[6], e_d, x_off, sigma;
@@ -164,7 +157,7 @@ module tb_bcd_cal;
         if (done !== (edge_n >= fin + 16)) sched_fail($sformatf("DONE %b", done));
         if (done === 1'b1 && done_edge < 0) done_edge = edge_n;
         // TRIM_R: mid code until its first decision (E17), frozen from the
-        // edge that sets RND[15] on (DR1)
+        // edge that sets RND[15] on
         if (edge_n < 17 && trim_r !== 7'd64) sched_fail("TRIM_R left 64 early");
         if (edge_n == ref_end()) tr_saved = trim_r;
         if (edge_n > ref_end() && trim_r != tr_saved)
@@ -316,7 +309,7 @@ module tb_bcd_cal;
     end
 
     // 4. every MSB cell's final current within one trim step of the binary
-    //    group (architecture: MSB_k = BIN + r1 + r2k)
+    //    group (MSB_k = BIN + r1 + r2k, datasheet section 5)
     set_errors(3001, 0.83, -1.1);
     x_off = 2.2;
     dac_case("residues", 0, ok);
@@ -341,7 +334,7 @@ module tb_bcd_cal;
     report("ERR on out-of-range cell", ok && err === 1'b1 && tm(9) == 0,
            $sformatf("ERR=%b TM9=%0d", err, tm(9)));
 
-    // 6. CMP stuck at 0 and at 1 (DR12): ERR and DONE both rise
+    // 6. CMP stuck at 0 and at 1: ERR and DONE both rise
     for (int n16 = 0; n16 < 2; n16++) begin
       mode = M_ST0;
       run_cal(n16);

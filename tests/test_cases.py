@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_cases.py: the case files equal their generator's output
+# ------------------------------------------------------------------------------
 import subprocess
 import sys
 from pathlib import Path

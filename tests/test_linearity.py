@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_linearity.py: INL and DNL on bent ramps
+# ------------------------------------------------------------------------------
 import subprocess
 import sys
 from pathlib import Path

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# make_cases.py: writes the test inputs in tests/cases/
+# ------------------------------------------------------------------------------
 """Writes the test inputs in tests/cases/ (run: python3 tests/cases/make_cases.py [OUTDIR]).
 
 Static tables say they are generated in their run line (their first line is

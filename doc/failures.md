@@ -1,4 +1,4 @@
-# Design failures
+# blucaldac design failures
 
 Each failure met while building blucaldac, with its cause and its fix. Figures
 name the run that made them; all are schematic simulations unless stated.
@@ -7,7 +7,7 @@ name the run that made them; all are schematic simulations unless stated.
 - Seen: the first trim unit, one w=0.71 l=8 device, moved 15 units by 0.35 LSB
   against the LSB unit between -40 and 125 C (tt, stack bench of the first
   cut). Codes found at power-up at -40 C would leave every MSB cell 0.35 LSB
-  wrong at 125 C: DNL at every MSB boundary (second plan review, case 1).
+  wrong at 125 C: DNL at every MSB boundary (review table, C1).
 - Cause: a narrow device has its own temperature and corner shifts; the trim's
   mid code is 5 LSB of every MSB cell, so its drift is common to all 15 cells.
 - Fix: the trim unit is two w=1.4 l=8 devices in series (0.325 LSB); 15 units
@@ -24,7 +24,7 @@ name the run that made them; all are schematic simulations unless stated.
 ## Calibration transient far too slow (static bench)
 - Seen: the first static deck ran 2.5 us of calibration in 185 s (14,500
   iterations of 1,300 devices): the whole bench would take 20 minutes against
-  the plan's 5.
+  the 5-minute budget of a static run.
 - Cause: the print step of 1 ns became the largest time step (ngspice's
   default TMAX), so every 100 ns cycle took 100 points; XSPICE also cuts trtol
   to 1; the default solver was half the time.
@@ -40,7 +40,7 @@ name the run that made them; all are schematic simulations unless stated.
 - Fix: a parked cell's current goes to VDD through a dump switch in its
   driver, and an off trim bit's through a PMOS switch, so no source ever
   leaves saturation. The array also draws its full current in calibration, so
-  its ground drop is the same there as in use (DR9).
+  its ground drop is the same there as in use.
 
 ## Code steps kicked VBN through the trim devices (trim DAC)
 - Seen: deck 2 missed deck 1's settled code-512 currents by 0.30 LSB on both
@@ -54,7 +54,7 @@ name the run that made them; all are schematic simulations unless stated.
 
 ## The bias had not recovered 200 ns after a code step (bias, static bench)
 - Seen: with the trim cascodes in, deck 2 still missed deck 1's code-512
-  currents by 0.41 LSB on both sides after the plan's 200 ns of code 512;
+  currents by 0.41 LSB on both sides after 200 ns of code 512;
   after 1 us the miss was 0.013 LSB (static bench, tt, a 1 us copy of deck 1).
   VBN stood 0.11 mV and VBC 1.4 mV high 50 ns after the step, recovering
   with about 300 ns.
@@ -85,7 +85,7 @@ name the run that made them; all are schematic simulations unless stated.
 
 ## Direct .dc of all 1024 codes too slow (static bench)
 - Seen: about 1 s a code: 17 minutes a run (tt, 128 codes timed), against the
-  plan's 5 minutes for the whole bench.
+  5-minute budget for the whole bench.
 - Cause: each code flips driver latches, Newton fails from the previous
   point and ngspice falls back to gmin stepping at every point (about 150
   iterations a point of 1,300 devices).
@@ -108,7 +108,7 @@ name the run that made them; all are schematic simulations unless stated.
 - Cause: the vlnggen shim of ngspice-45 handles ports of up to 31 bits.
 - Fix: the library's top (bcd_cal_cosim, Verilator only) splits the packed
   output into four 31-bit words in the same bit order; bcd_cal keeps the
-  packed ports of the plan.
+  packed ports of datasheet section 4.9.
 
 ## Logic outputs all zero at the start of the co-simulation (logic)
 - Seen: CAL = 0 and every trim at 0 until the first CLKC edge.
@@ -149,9 +149,24 @@ name the run that made them; all are schematic simulations unless stated.
 - Fix: 4 um stacked PMOS, a 3 um gate-fall NMOS, one stage less from the latch
   and a two-stage clock buffer: 0.554 ns at ss_hot (budget 0.6 ns).
 
-## Switch source below the planned 0.9 V at ss_cold (driver, array)
+## Switch source below 0.9 V at ss_cold (driver, array)
 - Seen: the on switch's source sits at 0.78 V at ss_cold with wsw = 16 um
   (0.81 V at 32 um).
 - Cause: thresholds at ss_cold with the gate at VDD = 1.71 V.
 - Fix: the array's cascode and source fit under it: the sources' drains sit
   at 0.32 V (ss_cold), the cascode keeps 0.46 V of drain-source voltage.
+
+## Major carry of the 7-bit reference trim over its DNL target (trim DAC)
+- Seen: the step from code 63 to 64 of the 7-bit trim missed the mean step
+  with a sigma of 0.0139 LSB, against 0.0125 LSB (0.05 LSB at 4 sigma), with
+  the unit as two stacks of four devices (80 seeds of the trim Monte Carlo
+  bench, tt, schematic); the first-cut unit (one stack of two) was worse. The
+  reference's residue r1 is common to all 15 MSB cells, and its typical code
+  (62) sits next to the carry.
+- Cause: a binary DAC's major carry sets 64 units against 63; the carry's
+  error grows with the square root of the units on both sides, and the unit
+  of 0.3125 LSB is small.
+- Fix: the 7-bit unit is four stacks of eight w=1.4 l=8 devices in parallel,
+  the 5-bit unit's current on eight times its gate area, with cascodes of the
+  same multiplicity: sigma 0.0063 LSB at the carry (80 seeds, tt). The 5-bit
+  unit stays (0.0115 LSB at 15 to 16).

@@ -1,0 +1,208 @@
+# blucaldac datasheet
+
+10-bit, 100 MS/s segmented current-steering DAC with power-up calibration of
+its current cells, on SKY130 1.8 V devices. Transmit DAC of an industrial
+ultrasonic flow meter.
+
+Every figure in this datasheet names the run that made it and its source:
+model, schematic or extracted layout. Figures still open are listed in the
+sign-off's pending list (signoff/pending) with their reasons; section 7 says
+which.
+
+## 1. Description
+
+blucaldac converts a 10-bit code, given as a 15-bit thermometer code of its
+five MSBs (T[14:0]) and its six LSBs in binary (B[5:0]), into a differential
+current of up to 1023 LSB = 1.998 mA, steered into two 200 ohm loads to VDD
+inside the IP. One LSB is I_REF / 16 = 1.953 uA at the nominal reference
+current I_REF = 31.25 uA.
+
+At every power-up the calibration logic trims the reference cell against the
+binary group, then each of the 15 MSB cells against the reference, by
+successive approximation through one shared comparator. Comparator offset and
+load mismatch enter every search alike and cancel, so each MSB cell matches
+the binary group (section 5).
+
+## 2. Pins
+
+| pin | direction | function |
+|---|---|---|
+| T[14:0] | in | thermometer code of the five MSBs (cells 0..14) |
+| B[5:0] | in | six LSBs, binary (cells 16..21) |
+| CLK | in | DAC clock, 100 MHz; the cells switch on its rising edge |
+| CLKC | in | calibration clock, 10 MHz |
+| RST_N | in | calibration reset, active low; its release starts calibration |
+| NAVG | in | comparisons a trim decision: 0 gives N = 1, 1 gives N = 16 |
+| IREF | in | reference current, 31.25 uA into the pin |
+| OUTP, OUTN | out | current outputs, each with 200 ohm to VDD inside the IP |
+| DONE | out | calibration finished |
+| ERR | out | a trim code ended at either end of its range |
+| VDD, VSS | supply | 1.71 to 1.89 V |
+
+The transistor-level top cell (cells/blucaldac.spice) also brings out the
+logic's outputs CAL, EN[22:0], TM[74:0] (TRIM_M), TR[6:0] (TRIM_R), RND[15:0]
+and the comparator output CMP, which the logic (rtl/bcd_cal.sv) drives and
+reads.
+
+## 3. Operating conditions
+
+| quantity | range |
+|---|---|
+| supply VDD | 1.71 to 1.89 V |
+| temperature | -40 to 125 C |
+| corners judged | tt (1.8 V, 27 C), ss_cold, ss_hot, ff_hot, ff_cold (signoff/blucaldac.limits.toml) |
+| output load | 200 ohm to VDD inside the IP per side, plus 1 pF to ground per side (bench) |
+| load resistance over corners | 166 ohm (ff, -40 C) to 237 ohm (ss, 125 C) |
+
+## 4. Blocks
+
+Cell index: 0..14 MSB cells (64 LSB each), 15 reference cell (64 LSB, always
+to OUTN when enabled), 16..21 binary cells (1, 2, 4, 8, 16, 32 LSB), 22 dummy
+LSB (1 LSB, to OUTP only while CAL = 1). One block a file in cells/.
+
+### 4.1 MSB and reference array (bcd_msb_array)
+
+Each cell is a cascoded NMOS source split into four segments, made of the LSB
+unit device itself (w = 2, l = 8 um): the kit scales corner threshold shifts
+by 1/W and 1/L, so one device for both keeps the MSB/LSB ratio over corners.
+MSB cell: main 59 LSB (segments of 15, 15, 15 and 14 units) and a 5-bit trim;
+reference: main 44 LSB (four segments of 11) and a 7-bit trim. Each segment
+has its own cascode (w = 2, l = 0.5 per unit). Drawn in common centroid with
+dummy units around it (section 9).
+
+### 4.2 Trim DACs and rounding units (bcd_trim)
+
+Binary trim sources beside each cell, 0.3125 LSB nominal a unit, each bit
+through an NMOS switch into the cell's node S; an off bit sends its current to
+VDD through a PMOS, so the unit stays in saturation. The rounding unit (RND),
+half a unit, is off during a search and on after it: the successive
+approximation's truncation becomes rounding.
+
+- 5-bit (MSB cells): unit = two w = 1.4, l = 8 devices in series; range 0 to
+  9.7 LSB, code 16 gives 64 LSB in all.
+- 7-bit (reference): unit = four stacks of eight w = 1.4, l = 8 devices in
+  parallel, the same current on eight times the gate area, so that the major
+  carry (code 63 to 64) meets the trim DNL target (section 6); range 0 to
+  about 39 LSB, code 64 gives 64 LSB in all.
+
+Series pairs, not one narrow device: the trim's mid code is about 5 LSB of
+every MSB cell and must follow the LSB unit over temperature, since codes
+found at power-up are used at any temperature.
+
+### 4.3 LSB array (bcd_lsb_array)
+
+Binary cells 32..1 and the dummy, built of separate unit instances (w = 2,
+l = 8) under cascodes, sized to meet DNL without calibration.
+
+### 4.4 Latch-driver and switch pair (bcd_driver)
+
+Per cell: input select (D or CAL), a static latch transparent while CK is
+high, a cross-coupled driver whose switch gates cross above mid-supply so
+that both switches are never off together, the NMOS switch pair, and a dump
+switch that sends a parked cell's current (EN = 0) to VDD, so that enables
+move no charge on the bias.
+
+### 4.5 Clock buffer (bcd_clkbuf)
+
+CK = CLK or CAL, buffered to the 23 drivers: CAL = 1 holds every latch
+transparent, so calibration needs no CLK.
+
+### 4.6 Bias (bcd_bias)
+
+Cascode bias of both arrays from IREF: a replica of 16 units sets VBN, so the
+array copies IREF / 16 a unit; VBC sets the sources' drains at least 100 mV
+above saturation at every corner with the output at its lowest.
+
+### 4.7 Load (bcd_load)
+
+200 ohm of res_high_po per side to VDD.
+
+### 4.8 Comparator (bcd_comparator)
+
+Static preamplifier ahead of a StrongARM latch and an SR latch. CLKC is
+inverted inside: the latch evaluates while CLKC is low, Q is valid from the
+falling edge and held through the next rising edge, where the logic samples
+it. With CAL = 0 the comparator is off and static, so it adds no spur in use.
+
+### 4.9 Calibration logic (rtl/bcd_cal.sv)
+
+Synthesisable SystemVerilog, on CLKC; in the transistor benches it runs
+inside the ngspice transient through d_cosim (Verilator).
+
+## 5. Calibration sequence
+
+The logic changes its outputs on the rising CLKC edge; the comparator decides
+in the low phase before it. One comparison a cycle.
+
+1. Reset (RST_N low): CAL = 1, every cell parked, trims at mid code, RND = 0,
+   DONE = 0, ERR = 0. Reset may come at any time.
+2. At release: cells 15..22 enabled (reference to OUTN, binary group and dummy
+   to OUTP), then 16 cycles for the bias to start and settle.
+3. Reference search: 7 bits on TRIM_R, MSB first, each a majority of N
+   comparisons (a tie of 8 in 16 counts as CMP = 0); then RND[15] = 1.
+4. For each MSB cell k = 0..14: binary group and dummy parked, cell k to
+   OUTP, 2 cycles to settle, 5 bits on its trim, then RND[k] = 1.
+5. CAL = 0, normal enables (cells 0..14 and 16..21 on, 15 and 22 parked),
+   16 cycles, then DONE = 1; ERR = 1 if any trim code ended at 0 or at full
+   scale.
+
+Cycles at N = 1: 16 + 7 + 15 x (2 + 5) + 16 = 144 (14.4 us); at N = 16:
+1374 (137.4 us).
+
+Why offset and loads cancel: with x the comparator offset as a current, step
+3 sets REF = BIN - x + r1 and step 4 sets MSB_k = REF + x + r2k, so MSB_k =
+BIN + r1 + r2k, where r1 and r2k are the rounded residues. r1 is common to all
+15 cells: it shows as DNL at every MSB boundary and as 0.92 r1 of endpoint INL.
+
+## 6. Design targets
+
+Targets each block is designed to, so that the rows of section 7 hold. A
+target is not a result; results are in section 7.
+
+| quantity | target |
+|---|---|
+| MSB trim range | main 59 LSB + 0..9.7 LSB: +-4.8 LSB about 64 LSB |
+| reference trim range | main 44 LSB + 0..39 LSB: about +-19.5 LSB, +-6.3 mV at 166 ohm |
+| comparator | offset sigma <= 1.4 mV; noise <= 0.08 mV rms; decision within 5 ns of the falling CLKC edge |
+| residues | abs(r1), abs(r2k) <= 0.2 LSB with trim DNL; trim DNL <= 0.05 LSB at 4 sigma |
+| LSB unit matching | sigma(I)/I <= 1.5 % |
+| trim codes | every final code within 1/8 to 7/8 of its range at every corner |
+| headroom | unit source, cascode and on switch each >= 100 mV above saturation at every corner, output at its lowest |
+| bias | VBN and VBC back within 0.05 LSB-equivalent inside each wait of section 5; bias-induced output error <= 0.2 LSB from 6 ns after a full-scale step |
+| latch-driver | CLK to switch crossing <= 0.6 ns; feedthrough of the other CLK edge <= 0.25 LSB |
+| MSB cell output impedance | >= 100 kohm at 10 MHz; >= 5 Mohm at DC through the switch |
+| array ground drop | <= 0.2 mV at 2 mA |
+| power at tt | <= 4.5 mW |
+
+## 7. Electrical characteristics
+
+The binding rows and their limits are those of signoff/blucaldac.limits.toml.
+The table of figures, before and after calibration, with their runs and
+sources, is in the README (Results) until this section carries it; what is
+not met or not built stands in signoff/pending.
+
+## 8. Timing and rules of use
+
+- Keep RST_N low until VDD is at least 1.71 V and IREF and CLKC run; release
+  it at least one CLKC cycle after CLKC starts. DONE rises 144 CLKC cycles
+  (N = 1) or 1374 (N = 16) after the first rising CLKC edge after release.
+- The retiming latch is transparent while CLK is high and holds while it is
+  low; the cells switch on the rising CLK edge. Change T and B only while CLK
+  is low: launch them on the falling CLK edge.
+- The differential output V(OUTN) - V(OUTP) is 0.78 mV per LSB at 200 ohm.
+
+## 9. Layout
+
+The MSB and reference array is drawn by a Magic Tcl script from the kit's
+device generators (layout/): each cell's four segments in common centroid
+about the array's centre, each segment under its own cascode, trims beside
+their cells, a ring of dummy units, VBN taken by a Kelvin line from the
+array's ground centroid, and the S nets brought out to one edge in order.
+Its area, its ground drop and a picture are in the README.
+
+## 10. Verification
+
+Benches are in benches/ and run through the sign-off (signoff/blucaldac.toml);
+the review table (doc/design_review.rst) names the test or run that covers
+each known failure case; design failures met on the way, with cause and fix,
+are in doc/failures.md.
