@@ -10,8 +10,8 @@ NGSPICE  ?= ngspice
 
 RTL      := rtl/bcd_cal.sv
 
-.PHONY: all rtl-test cosim clean run test pytest signoff decks setup
-all: rtl-test cosim
+.PHONY: all rtl-test cosim layout clean run test pytest signoff decks setup
+all: rtl-test cosim layout
 
 # ---------------------------------------------------------------- logic bench
 # vvp -N: the bench's $stop on a failure exits with code 1.
@@ -43,6 +43,11 @@ $(COSIM_LIB): $(RTL)
 	@test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; \
 	  echo "cosim: $@ was not built"; exit 1; }
 
+# ---------------------------------------------------------------- layout
+# The drawn array (Magic Tcl): GDS, .mag cells and its extraction.
+layout:
+	$(MAKE) -C layout
+
 clean:
 	rm -rf $(BUILD)
 
@@ -55,7 +60,7 @@ SIGNOFF ?= signoff
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 
-run: setup cosim
+run: setup cosim layout
 	$(SIGNOFF) sim signoff/blucaldac.toml static --corner tt
 
 decks:
@@ -65,7 +70,24 @@ decks:
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
-	$(SIGNOFF) run signoff/blucaldac.toml
+# Every configuration in signoff/: the drawn array's own (DRC, LVS, pex, its
+# row, its fault) runs beside the DAC's, whose benches simulate the array's
+# extraction. The array's log is printed after the DAC's.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: cosim layout
+	@mkdir -p $(BUILD); rm -f $(BUILD)/signoff-*.log; rc=0; \
+	for c in $(filter-out signoff/blucaldac.toml,$(CONFIGS)); do \
+	  ( $(SIGNOFF) run $$c > $(BUILD)/signoff-$$(basename $$c .toml).log 2>&1; \
+	    echo $$? > $(BUILD)/signoff-$$(basename $$c .toml).rc ) & \
+	done; \
+	$(SIGNOFF) run signoff/blucaldac.toml || rc=1; \
+	wait; \
+	for c in $(filter-out signoff/blucaldac.toml,$(CONFIGS)); do \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat $(BUILD)/signoff-$$n.log; \
+	  [ "$$(cat $(BUILD)/signoff-$$n.rc 2>/dev/null)" = 0 ] || rc=1; \
+	done; \
+	exit $$rc
 
 test: pytest rtl-test signoff

@@ -1,56 +1,42 @@
-* bcd_bias: cascode bias of the current-source arrays from the bench reference
-* current IREF (31.25 uA = 16 LSB).
-*
-* The reference branch is a replica of 16 LSB units: 16 source devices of the
-* array's unit size (w=2 l=8) under 16 units of the array's cascode, with the
-* source gates taken from the cascode's drain (wide-swing cascode mirror).
-* The replica's source devices therefore sit at the same drain voltage as the
-* array's, so the array copies IREF/16 per unit without channel-length error
-* (gain error row). VBC = Vgs(cascode replica) + Ib * RB puts the sources'
-* drains about 0.3 V up, 100 mV or more above their saturation voltage
-* (blucaldac architecture, Budgets: headroom).
-* VBN leaves through RF into the array's gates (some 150 pF), a low-pass for
-* the reference's noise; the array's gates are the decoupling. VBN is meant to
-* be referred by a Kelvin line to the array's ground centroid when drawn (DR9).
-* No start-up circuit is needed: IREF itself pulls VBN up, which starts the
-* VBC branch (Ib is mirrored from VBN).
-.subckt bcd_bias IREF VBN VBC VDD VSS
-* reference sources: 16 separate unit devices, so their mismatch averages as
-* in the array (sigma of the mirror ratio about 0.2 %, gain error row)
-XR0  xr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR1  xr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR2  xr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR3  xr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR4  xr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR5  xr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR6  xr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR7  xr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR8  xr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR9  xr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR10 xr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR11 xr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR12 xr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR13 xr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR14 xr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR15 xr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cascode replica: 16 array cascode units (w=2 l=0.5 each), same density
-XCR IREF VBC xr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* VBN filter: 10 kohm into the array gates, tau about 1.5 us with 150 pF;
-* plus 2 pF of MOS decoupling at the reference node
-XRF IREF VBN VSS sky130_fd_pr__res_high_po_0p35 l=10
-XDN VSS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
-* VBC branch: Ib = 4 LSB (7.8 uA), mirrored from VBN by 4 units, turned up by a
-* PMOS mirror (l=2 for output resistance, w for |Vov| about 0.2 V)
-XNB p VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP1 p p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2 VBC p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* RB: res_high_po 0.35 x 40 um, about 37 kohm: Ib * RB = 0.29 V. With XD at
-* the cascodes' own density, VBC - Vgs(cascode) puts the array sources' drains
-* at 0.33 V (tt), 0.32 V (ss_cold), 0.33 V (ff_hot), against a Vdsat of about
-* 0.15 V (bias bench of the first cut, schematic)
-XRB VBC q VSS sky130_fd_pr__res_high_po_0p35 l=40
-* XD: 4 cascode units at the cascodes' density (1 LSB each): its Vgs tracks
-* the array cascodes' over corners, so VBC - Vgs(cascode) is about Ib * RB
-XD q q VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDC VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ----------------------------------------------------------------------------
+* bcd_bias.spice: cascode bias of the source arrays
+* ----------------------------------------------------------------------------
+* FG is the follower's gate: the top level ties it to IREF; the loop bench
+* opens it there to measure the loop gain.
+.subckt bcd_bias IREF FG VBN VBC VDD VSS
+
+* ---- VBN loop: replica, follower, sink ----
+* IREF integrates the replica's error on XCD; the follower drives the array's
+* 175 pF of gates from a low impedance, so a kick on VBN decays in about 0.1 us.
+* replica: 16 separate unit devices, so their mismatch averages as in the
+* array (mirror ratio sigma about 0.2 %, gain error row)
+XR0  xr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR1  xr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR2  xr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR3  xr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR4  xr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR5  xr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR6  xr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR7  xr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR8  xr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR9  xr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR10 xr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR11 xr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR12 xr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR13 xr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR14 xr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR15 xr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCR IREF VBC xr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 array cascodes: xr sits at the array's drain voltage
+XF VDD FG VBN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ follower: low Vt, weak inversion, so IREF sits at least 0.12 V below VDD (ss_cold); its gm (4 mS) holds VBN
+XS VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 mult=64 m=64 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink: 64 units (125 uA), its gm adds to the follower's
+XRZ IREF z VSS sky130_fd_pr__res_high_po_0p35 l=1.6 $ 1.6 kohm: a zero near the crossover; small, so the loop gain above it stays under 0 dB
+XCD VSS z VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 mult=64 m=64 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 52 pF: dominant pole at IREF, crossover 0.4 to 0.7 MHz
+
+* ---- VBC: Ib into a cascode-density diode on RB ----
+XNB p VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 units: 31 uA
+XP1 p p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2 VBC p VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Ib = 4 x 31 uA: 1/gm of XD stays small
+XD VBC VBC q VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=64 m=64 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 64 cascode units at their density and source voltage: x = q
+XRB q VSS VSS sky130_fd_pr__res_high_po_0p35 l=3.4 $ Ib x RB = 0.5 V at tt; RB rises with temperature as Vdsat does
+XDC VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 mult=24 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 pF: holds VBC against the cascodes' switching charge
 .ends bcd_bias

@@ -1,17 +1,13 @@
-* blucaldac: top level of the 10-bit 100 MS/s segmented current-steering DAC
-* with power-up calibration (blucaldac architecture, Block diagram). Not a listed cell:
-* the benches include it, and the sign-off supplies the leaf cells.
-*
-* Cells 0..14: MSB (64 LSB), data T0..T14. Cell 15: reference (64 LSB), D and
-* CAL tied low, so it steers to OUTN whenever enabled. Cells 16..21: binary
-* 1..32 LSB, data B0..B5. Cell 22: dummy LSB, D tied low (steers to OUTP only
-* while CAL = 1). The comparator compares OUTP (INP) with OUTN (INN).
-* Switch widths (bcd_driver wsw): 16 um for the 125 uA cells (MSB and
-* reference: the on switch's source sits at 0.78 V at ss_cold, 0.93 V at tt,
-* driver bench), then the same current density down the binary cells (8, 4,
-* 2, 1, 0.5 um) and the minimum 0.42 um for the 1 LSB cell and the dummy.
-* Estimated wire loads (first cut): 60 fF on each output (the output bus along
-* 23 switch pairs and to the pads side).
+* ------------------------------------------------------------------------------
+* blucaldac.spice: top level of the DAC
+* ------------------------------------------------------------------------------
+* Not a listed cell: the benches include it, the sign-off supplies the blocks.
+* Cells 0..14 MSB (data T0..T14); 15 reference, D and CAL tied low, so it
+* steers to OUTN whenever enabled; 16..21 binary 1..32 LSB (B0..B5); 22 dummy
+* LSB, D tied low, to OUTP only while CAL = 1 (datasheet section 4).
+* Switch widths wsw: 16 um for the 125 uA cells, then the same current density
+* down the binary cells, and 0.42 um for the 1 LSB cell and the dummy.
+* CWP/CWN: estimated output bus load (23 switch pairs), not drawn yet.
 .subckt blucaldac T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2
 + B3 B4 B5 CLK CLKC IREF CAL EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11
 + EN12 EN13 EN14 EN15 EN16 EN17 EN18 EN19 EN20 EN21 EN22 TM0 TM1 TM2 TM3 TM4
@@ -22,7 +18,7 @@
 + TM66 TM67 TM68 TM69 TM70 TM71 TM72 TM73 TM74 TR0 TR1 TR2 TR3 TR4 TR5 TR6
 + RND0 RND1 RND2 RND3 RND4 RND5 RND6 RND7 RND8 RND9 RND10 RND11 RND12 RND13
 + RND14 RND15 CMP OUTP OUTN VDD VSS
-XBIAS IREF VBN VBC VDD VSS bcd_bias
+XBIAS IREF IREF VBN VBC VDD VSS bcd_bias
 XMSB S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 VBN VBC VDD VSS TM0
 + TM1 TM2 TM3 TM4 TM5 TM6 TM7 TM8 TM9 TM10 TM11 TM12 TM13 TM14 TM15 TM16 TM17
 + TM18 TM19 TM20 TM21 TM22 TM23 TM24 TM25 TM26 TM27 TM28 TM29 TM30 TM31 TM32

@@ -80,10 +80,13 @@ approximation's truncation becomes rounding.
 
 - 5-bit (MSB cells): unit = two w = 1.4, l = 8 devices in series; range 0 to
   9.7 LSB, code 16 gives 64 LSB in all.
-- 7-bit (reference): unit = four stacks of eight w = 1.4, l = 8 devices in
-  parallel, the same current on eight times the gate area, so that the major
-  carry (code 63 to 64) meets the trim DNL target (section 6); range 0 to
-  about 39 LSB, code 64 gives 64 LSB in all.
+- 7-bit (reference): unit = three stacks of six w = 1.4, l = 8 devices in
+  parallel, the 5-bit unit's current on nine times its gate area, so that the
+  major carry (code 63 to 64) meets the trim DNL target (section 6); range 0
+  to about 38 LSB, code 64 gives about 63 LSB in all.
+- The PMOS that takes an off bit's current is l = 0.5, its width following
+  the bit's current: its off leakage, one device a bit whatever the bit's
+  weight, would otherwise show at the major carry at hot corners.
 
 Series pairs, not one narrow device: the trim's mid code is about 5 LSB of
 every MSB cell and must follow the LSB unit over temperature, since codes
@@ -109,9 +112,24 @@ transparent, so calibration needs no CLK.
 
 ### 4.6 Bias (bcd_bias)
 
-Cascode bias of both arrays from IREF: a replica of 16 units sets VBN, so the
-array copies IREF / 16 a unit; VBC sets the sources' drains at least 100 mV
-above saturation at every corner with the output at its lowest.
+Cascode bias of both arrays from IREF.
+
+- VBN: a replica of 16 unit sources under 16 array cascodes takes IREF; the
+  replica's drain sits at the array's drain voltage, so the array copies
+  IREF / 16 a unit. The IREF node integrates the replica's error on 52 pF
+  (with a 1.6 kohm zero) and drives a low-threshold NMOS follower onto VBN,
+  loaded by a sink of 64 units: the array's 175 pF of gates sit behind a low
+  impedance, so a kick on VBN decays in about 0.1 us. Loop crossover 0.4 to
+  0.7 MHz, phase margin over 90 degrees at every corner (bias loop bench).
+- VBC: 125 uA into 64 cascode units at the cascodes' own density, stacked on a
+  poly resistor: the unit sources' drains sit at I x R, 0.45 to 0.55 V, which
+  rises with temperature as the sources' saturation voltage does; 20 pF of
+  decoupling.
+- IREF pin compliance: the pin sits at the follower's gate, 0.12 V (ss, 1.71 V,
+  -40 C) to 0.6 V (ff, 125 C) below VDD; the source of IREF must work there.
+- The bias has no start-up circuit: IREF itself charges the loop's node, which
+  turns the follower on. No supply-ramp run of it exists yet (pending list,
+  edge_reset_ramp).
 
 ### 4.7 Load (bcd_load)
 

@@ -166,7 +166,23 @@ name the run that made them; all are schematic simulations unless stated.
 - Cause: a binary DAC's major carry sets 64 units against 63; the carry's
   error grows with the square root of the units on both sides, and the unit
   of 0.3125 LSB is small.
-- Fix: the 7-bit unit is four stacks of eight w=1.4 l=8 devices in parallel,
-  the 5-bit unit's current on eight times its gate area, with cascodes of the
-  same multiplicity: sigma 0.0063 LSB at the carry (80 seeds, tt). The 5-bit
-  unit stays (0.0115 LSB at 15 to 16).
+- Fix: the 7-bit unit is three stacks of six w=1.4 l=8 devices in parallel,
+  the 5-bit unit's current on nine times its gate area, with cascodes of the
+  same multiplicity: sigma 0.0065 LSB at the carry (40 seeds, tt). The 5-bit
+  unit stays (0.0114 LSB at 15 to 16, same run). A single w=4.2 l=48 device
+  would not simulate: the kit's nfet_01v8 models end at l=20.
+
+## Switch leakage on the trims' major carry (trim DAC, crossed corner)
+- Seen: without any mismatch the 7-bit trim's carry (63 to 64) stood 0.018
+  LSB off at ff_hot and 0.034 LSB at fs, 1.71 V, 125 C (trim Monte Carlo
+  bench, no mismatch, schematic; a crossed corner outside the sign-off's
+  five), against the 0.05 LSB DNL target at 4 sigma.
+- Cause: each bit has one PMOS that returns its current to VDD while the bit
+  is off; at l=0.15 its off leakage at 125 C is some 13 nA, one device a bit
+  whatever the bit's weight, so the carry sets one leak against six.
+- Fix: the PMOS is l=0.5 with its width following the bit's current (0.42 up
+  to 3.36 um, drop under 0.15 V at ss_cold): the carry's error is under
+  0.0005 LSB at every corner and crossing. Project rows trim_leak7 and
+  trim_leak5 hold it at the five corners. l=0.5 at the minimum width first
+  collapsed the off node of bit 6 to 0.04 V at ss_cold (the stack in triode),
+  hence the widths.
