@@ -1,60 +1,56 @@
 #!/usr/bin/env python3
-"""Static bench of blucaldac: calibration, then the static currents of all codes.
-
-The two-deck method of the plan (blucaldac architecture, Benches and run budget: static;
-design review DR6), run once for each corner and mismatch sample:
-
-  deck 1 (transient): the logic (d_cosim) calibrates at N = 1 with CLK held at
-      its transparent level (calibration needs no CLK); after DONE, code 512 is
-      applied for 1.2 us (the plan's 200 ns leaves the bias 0.4 LSB off) and
-      its settled output currents are taken.
-  deck 2 (.dc): the same header and netlist; CAL = 0, the normal enables and
-      the TRIM and RND codes found by deck 1 held as sources, CLK held
-      transparent; 51 DC states over a state index (see state_list), from
-      which the currents of all 1024 codes are built, and 8 codes solved
-      directly that bound the error of that construction. (The plan's .dc of
-      all 1024 codes took about 1 s a code: 17 minutes a run.)
-  deck 3: deck 2 at the other temperature extreme and supply limit, with the
-      codes deck 1 found (second plan review, case 1): inl_use_lsb,
-      dnl_use_lsb.
-
-The bench fails (exit 1) unless deck 2 reproduces deck 1's settled code-512
-currents within 0.02 LSB, the construction meets every directly solved code
-within 0.02 LSB (differential), I(OUTP) + I(OUTN) stays within 0.5 LSB of its
-mean at every code, and every switch gate sits at a rail in every state.
-
-It prints the figures of the limits file (inl_lsb, dnl_lsb, cal_time_us,
-gain_error_pct) and beside them best-fit INL, DNL at the MSB boundaries, the
-trim codes and the smallest trim-code margin (DR3), and the self-check figures.
-Output currents are the load resistors' body currents: I(OUTP) is the current
-that the DAC draws from VDD through the OUTP load.
-
-Environment (signoff's command-bench contract): SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_SEED. Run from the
-project's root.
+# ------------------------------------------------------------------------------
+# static.py: calibration transient, then the static currents of all codes
+# ------------------------------------------------------------------------------
+"""Command bench (signoff): python3 benches/static.py, from the project's root,
+with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD,
+SIGNOFF_TEMP and SIGNOFF_SEED set. Exits 1 when a simulation or a self-check
+fails. benches/comparator_transfer.py takes its simulator settings from here.
 """
 import os
 import re
+import resource
 import subprocess
 import sys
 
-ROOT = os.getcwd()
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from blucaldac import linearity as lin  # noqa: E402
 from blucaldac import results  # noqa: E402
 
-I_REF = 31.25e-6            # bench reference current (specification, conventions)
+# bench conditions (specification, conventions)
+I_REF = 31.25e-6
 LSB = I_REF / 16.0
-T_RELEASE = 0.32e-6         # RST_N released after three CLKC cycles (the logic
-                            # takes its reset state at a rising CLKC edge)
-T_CODE = 15.0e-6            # code 512 applied (DONE is due at 0.37 + 14.4 us)
-T_STOP = T_CODE + 1.2e-6    # code 512 held 1.2 us: the plan's 200 ns is too short
-                            # for the bias, which a code step kicks (VBN +0.11 mV,
-                            # recovering with about 300 ns; pending bias_recovery)
 NAVG = 0                    # N = 1: transient devices are noiseless
-VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))   # the corner's supply
-BYPASS = os.environ.get("BCD_BYPASS", "")
+
+# calibration clock: CLKC rises at 50 + 100 m ns and falls at 100 m ns (1 ns edges)
+T_CLKC = 100e-9
+T_EDGE = 1e-9
+T_RELEASE = 0.32e-6         # RST_N released after three CLKC cycles: the logic
+                            # takes its reset state at a rising CLKC edge
+T_E0 = 0.35e-6              # E0, the first rising CLKC edge with RST_N high
+CAL_CYCLES = 144            # E0 to DONE at N = 1 (rtl/bcd_cal.sv, cycle count)
+T_CODE = 15.0e-6            # code 512 applied (DONE is due at E144, 14.75 us)
+T_HOLD = 0.3e-6             # code 512 held before its currents are taken: the
+                            # bias is within 0.01 LSB 300 ns after a code step
+                            # (bias recovery bench)
+T_STOP = T_CODE + T_HOLD
+CLKC_PULSES = int(round((T_E0 - T_CLKC / 2) / T_CLKC)) + CAL_CYCLES + 1   # through E144
+
+# Step control of every calibration transient: deck 1 here and the comparator
+# transfer bench. The comparator decides from the falling CLKC edge; a step as
+# long as the latch's regeneration time constant makes the decision depend on
+# the step sequence, which depends on the input: decisions were non-monotonic
+# in the input with tmax 10 ns and trtol 7 alone. Inside each decision window
+# breakpoints bound the step; outside it tmax and the truncation error do.
+TMAX = 10e-9
+SIM_OPTIONS = "xtrtol=7 klu"
+WINDOW_START = 0.3e-9       # decision window, from the falling CLKC edge: the
+WINDOW_STOP = 2.5e-9        # StrongARM's integration and regeneration to 0.1 V
+WINDOW_BREAK = 0.2e-9       # breakpoint spacing: steps of 0.02 to 0.09 ns
 
 NCELL = 23
 TRIM_BITS = [5] * 15 + [7]  # cells 0..14 MSB, 15 reference
@@ -63,14 +59,25 @@ TOP_PORTS = ([f"T{i}" for i in range(15)] + [f"B{i}" for i in range(6)]
              + ["CLK", "CLKC", "IREF", "CAL"] + [f"EN{i}" for i in range(23)]
              + [f"TM{i}" for i in range(75)] + [f"TR{i}" for i in range(7)]
              + [f"RND{i}" for i in range(16)] + ["CMP", "OUTP", "OUTN", "VDDA", "VSS"])
+TRIMS = ([f"TM{i}" for i in range(75)] + [f"TR{i}" for i in range(7)]
+         + [f"RND{i}" for i in range(16)])
+DATA = [f"T{k}" for k in range(15)] + [f"B{j}" for j in range(6)]
 
-# Switch gates of each driver, as the driver cell names them (bcd_driver).
+# switch gates of each driver (bcd_driver)
 SWITCH_GATES = ("gp", "gn")
 
+# output currents: the load resistors' body currents
 LOAD_PROBES = {
     "ip": ["@r.xdut.xload.xrp1.x0.rbody[i]", "@r.xdut.xload.xrp2.x0.rbody[i]"],
     "in": ["@r.xdut.xload.xrn1.x0.rbody[i]", "@r.xdut.xload.xrn2.x0.rbody[i]"],
 }
+
+# self-check limits
+DC_MATCH_LSB = 0.02         # deck 2's code 512 against deck 1's settled currents
+MISFIT_LSB = 0.02           # construction against the directly solved codes
+SUM_SPREAD_LSB = 0.5        # I(OUTP) + I(OUTN) about its mean, every code
+GATE_RAIL_FRAC = 0.05       # switch gate from its rail, of the lowest supply
+DONE_SLIP = 5e-9            # DONE against its schedule
 
 
 class BenchError(RuntimeError):
@@ -86,6 +93,36 @@ def wrap(head, items, width=78):
         cur += " " + it
     out.append(cur)
     return "\n".join(out)
+
+
+def decision_edges():
+    """Falling CLKC edges whose decision the logic uses at N = 1: the decision
+    sampled at E(n) is made from the falling edge 50 ns before it; 7 reference
+    bits at E17..E23, then 5 bits of cell k at E(26 + 7k)..E(30 + 7k)."""
+    cycles = list(range(17, 24)) + [26 + 7 * k + b for k in range(15) for b in range(5)]
+    return [T_E0 + (n - 0.5) * T_CLKC for n in cycles]
+
+
+def window_points():
+    """Breakpoints of one decision window, from its falling CLKC edge."""
+    n = int(round((WINDOW_STOP - WINDOW_START) / WINDOW_BREAK))
+    return [WINDOW_START + k * WINDOW_BREAK for k in range(n + 1)]
+
+
+def step_control(edges, per_source=8):
+    """The simulator options and sources whose breakpoints bound the time
+    step inside the decision window of each falling CLKC edge in edges. One
+    source takes per_source windows: ngspice dropped the corners of a single
+    PWL of 7,000 points beyond about its 6,000th."""
+    lines = [f".option {SIM_OPTIONS}",
+             f"* step bound: a breakpoint every {WINDOW_BREAK * 1e9:g} ns from"
+             f" {WINDOW_START * 1e9:g} to {WINDOW_STOP * 1e9:g} ns after each",
+             "* falling CLKC edge that carries a decision"]
+    for s in range(0, len(edges), per_source):
+        pts = [f"{t + w:.6e} 0" for t in edges[s:s + per_source] for w in window_points()]
+        k = s // per_source
+        lines += [wrap(f"VSTEP{k} STEP{k} 0 PWL(", pts + [")"]), f"RSTEP{k} STEP{k} 0 1k"]
+    return lines
 
 
 def common_lines(title):
@@ -109,9 +146,6 @@ def common_lines(title):
     ]
 
 
-DATA = [f"T{k}" for k in range(15)] + [f"B{j}" for j in range(6)]
-
-
 def bits(code):
     """Data bits T0..T14, B0..B5 of a code (thermometer MSBs, binary LSBs)."""
     return ([1 if code >= 64 * (k + 1) else 0 for k in range(15)]
@@ -127,7 +161,10 @@ def deck_calibration(logic_text):
     d += [
         "* the logic, through d_cosim",
         logic_text,
-        "VCLKC CLKC 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)",
+        "* CLKC stops low after the edge that raises DONE: with CAL = 0 the",
+        "* comparator is held in reset and the logic idles",
+        f"VCLKC CLKC 0 PULSE(0 {{vdd}} {T_CLKC / 2:g} {T_EDGE:g} {T_EDGE:g}"
+        f" {T_CLKC / 2 - T_EDGE:g} {T_CLKC:g} {CLKC_PULSES})",
         f"VRST RST_N 0 PWL(0 0 {T_RELEASE} 0 {T_RELEASE + 1e-9} {{vdd}})",
         f"VNAVG NAVG 0 {'{vdd}' if NAVG else 0}",
     ]
@@ -139,22 +176,20 @@ def deck_calibration(logic_text):
             d.append(f"V{name} {name} 0 0")
     saves = ["v(RST_N)", "v(DONE)", "v(ERR)", "v(CAL)", "v(CMP)", "v(CLKC)",
              "v(OUTP)", "v(OUTN)"] + LOAD_PROBES["ip"] + LOAD_PROBES["in"]
-    saves += [f"v(TM{i})" for i in range(75)] + [f"v(TR{i})" for i in range(7)]
-    saves += [f"v(RND{i})" for i in range(16)]
+    saves += [f"v({n})" for n in TRIMS]
     d.append(wrap(".save", saves))
+    d += step_control(decision_edges())
     d += [
-        "* XSPICE makes ngspice cut trtol to 1; 7 (its default) took 30 % fewer",
-        "* iterations with the same codes (first-cut timing runs). KLU solves this",
-        "* 1300-device matrix twice as fast as the default solver.",
-        f".option xtrtol=7 klu{BYPASS}",
         ".control",
-        "* tmax 10 ns: with the default (the 1 ns print step) every 100 ns cycle",
-        "* took 100 points; the edges and the comparator set their own steps",
-        f"tran 10n {T_STOP} 0 10n",
+        f"tran 10n {T_STOP} 0 {TMAX}",
+        "rusage totiter traniter tranpoints tranaccept tranrejected trantime",
+        "set wr_singlescale",
+        "wrdata cal_wave.txt v(OUTP) v(OUTN) v(CMP)",
         f"meas tran t_rel WHEN v(RST_N)={VDD / 2} RISE=1",
         f"meas tran t_done WHEN v(DONE)={VDD / 2} RISE=1",
         "let cal_time_us = (t_done - t_rel) * 1e6",
         "echo \"cal_time_us = $&cal_time_us\"",
+        "echo \"t_done_s = $&t_done\"",
         f"let ipx = {probe_sum('ip')}",
         f"let inx = {probe_sum('in')}",
         f"meas tran ip512 AVG ipx FROM={T_STOP - 50e-9} TO={T_STOP}",
@@ -163,23 +198,22 @@ def deck_calibration(logic_text):
         "echo \"in512 = $&in512\"",
     ]
     t_end = T_STOP - 1e-9
-    for name in ([f"TM{i}" for i in range(75)] + [f"TR{i}" for i in range(7)]
-                 + [f"RND{i}" for i in range(16)] + ["ERR", "DONE"]):
-        d.append(f"meas tran {name.lower()}_end FIND v({name}) AT={t_end}")
-        d.append(f"echo \"{name.lower()}_end = ${name.lower()}_end\"".replace("$", "$&"))
+    for name in TRIMS + ["ERR", "DONE"]:
+        low = name.lower()
+        d.append(f"meas tran {low}_end FIND v({name}) AT={t_end}")
+        d.append(f"echo \"{low}_end = $&{low}_end\"")
     d += [".endc", ".end"]
     return "\n".join(d) + "\n"
 
 
-# DC states of deck 2. A direct .dc of all 1024 codes took about 1 s a code
-# (each code flips driver latches, and ngspice falls back to gmin stepping at
-# every point): 17 minutes a run. So deck 2 solves 51 states of the same
-# netlist in one .dc over a state index: code 0 and each data bit alone on it;
-# code 1023 and each data bit cleared from it; and CHECK_CODES. A code's
-# currents are code 0 plus the steps of its bits, each step taken between its
-# value on the empty and on the full background in proportion to the code
-# (first order in the output voltages, which move in proportion to the code).
-# The CHECK_CODES, solved directly, bound the error of this reconstruction.
+# DC states. A .dc of all 1024 codes takes about 2 s a code (every point falls
+# back to gmin stepping), so each trim set is solved in 51 states of one .dc
+# over a state index: code 0 and each data bit alone on it; code 1023 and each
+# data bit cleared from it; and CHECK_CODES. A code's currents are code 0 plus
+# the steps of its bits, each taken between its value on the empty and on the
+# full background in proportion to the code (first order in the output
+# voltages, which move in proportion to the code). The CHECK_CODES, solved
+# directly, bound the error of this construction.
 N_BITS = 21
 CHECK_CODES = [512, 511, 341, 682, 64, 63, 960]
 FULL = [1] * N_BITS
@@ -193,14 +227,20 @@ def state_list():
     return states
 
 
-def deck_static(state, use=None):
-    """Deck 2: the found codes held as sources, CAL = 0, normal enables, CLK
-    held transparent, a .dc over the state index of state_list(); writes
-    I(OUTP), I(OUTN) and the worst switch-gate distance from a rail for each
-    state. With use = (temp, vdd): the same at another temperature and supply
-    (deck 3: codes found at power-up are used at any temperature and supply,
-    second plan review, case 1)."""
-    title = "* blucaldac static bench, deck 2: DC states with the found trims"
+def precal_trims():
+    """Trims before calibration: each at mid code (TM bit 4 of every cell and
+    TR bit 6), RND off."""
+    return {n: n in ([f"TM{5 * k + 4}" for k in range(15)] + ["TR6"]) for n in TRIMS}
+
+
+def deck_static(trim_sets, use=None):
+    """Deck 2: CAL = 0, normal enables, CLK held transparent; for each trim set
+    (name -> bool) in turn, the states of state_list() in one .dc over a
+    state index; writes I(OUTP), I(OUTN) and the worst switch-gate distance
+    from a rail for each state, one file a trim set. With use = (temp, vdd):
+    deck 3, the same at another temperature and supply (codes found at
+    power-up are used at any temperature and supply)."""
+    title = "* blucaldac static bench, deck 2: DC states with the found and the mid trims"
     if use is not None:
         title = (f"* blucaldac static bench, deck 3: the found trims used at {use[0]} C,"
                  f" {use[1]} V")
@@ -211,22 +251,23 @@ def deck_static(state, use=None):
         d[d.index("VCLK CLK 0 {vdd}")] = f"VCLK CLK 0 {use[1]}"
         vdd_node = str(use[1])
     vdd_num = VDD if use is None else use[1]
-    d.append("* calibration idle: CAL = 0, the normal enables, the found codes held")
+    d.append("* calibration idle: CAL = 0, the normal enables")
     d.append("VCAL CAL 0 0")
     for k in range(NCELL):
         on = k <= 14 or 16 <= k <= 21
         d.append(f"VEN{k} EN{k} 0 {vdd_node if on else 0}")
-    for name in ([f"TM{i}" for i in range(75)] + [f"TR{i}" for i in range(7)]
-                 + [f"RND{i}" for i in range(16)]):
-        d.append(f"V{name} {name} 0 {vdd_node if state[name] else 0}")
     d.append("VCLKC CLKC 0 0")
+    # Trims are plain sources, altered between sweeps: as behavioural sources
+    # of the state index, the full-scale state failed gmin and source stepping
+    # (ss_cold, mismatch seed 6) and fell back to a transient operating point.
+    d.append("* trims of the first set; the others are altered in before their sweep")
+    for name in TRIMS:
+        d.append(f"V{name} {name} 0 {vdd_node if trim_sets[0][name] else 0}")
     states = state_list()
     d.append("* the state index and each data bit as a table of it")
     d.append("VIDX IDX 0 0")
     for j, name in enumerate(DATA):
-        pts = []
-        for i, st in enumerate(states):
-            pts.append(f"{i},{vdd_num if st[j] else 0}")
+        pts = [f"{i},{vdd_num if st[j] else 0}" for i, st in enumerate(states)]
         d.append(wrap(f"B{name} {name} 0 V = pwl(v(IDX),", [p + "," for p in pts[:-1]] + [pts[-1] + ")"]))
     d.append(".option klu")
     gates = [f"v(xdut.xd{k}.{g})" for k in range(NCELL) for g in SWITCH_GATES]
@@ -234,18 +275,27 @@ def deck_static(state, use=None):
     d.append(".control")
     if use is not None:
         d.append(f"option temp={use[0]}")
-    d += [f"dc VIDX 0 {len(states) - 1} 1",
-          f"let ip = {probe_sum('ip')}",
-          f"let in = {probe_sum('in')}",
-          "let rail = 0 * ip"]
-    for g in gates:   # distance of each switch gate from its nearest rail, per state
-        d.append(f"let dist = {vdd_num / 2} - abs({g} - {vdd_num / 2})")
-        d.append("let rail = rail + (dist - rail) * (dist gt rail)")
-    d += ["set wr_singlescale",
-          f"wrdata {'states_dc.txt' if use is None else 'states_use.txt'} ip in rail",
+    for s, ts in enumerate(trim_sets):
+        if s:
+            d += [f"alter V{name} dc = {vdd_num if ts[name] else 0}" for name in TRIMS
+                  if ts[name] != trim_sets[s - 1][name]]
+        d += [f"dc VIDX 0 {len(states) - 1} 1",
+              f"let ip = {probe_sum('ip')}",
+              f"let in = {probe_sum('in')}",
+              "let rail = 0 * ip"]
+        for g in gates:   # distance of each switch gate from its nearest rail, per state
+            d.append(f"let dist = {vdd_num / 2} - abs({g} - {vdd_num / 2})")
+            d.append("let rail = rail + (dist - rail) * (dist gt rail)")
+        d += ["set wr_singlescale",
+              f"wrdata {states_file(use, s)} ip in rail"]
+    d += ["rusage totiter",
           "echo \"states_done = 1\"",
           ".endc", ".end"]
-    return "\n".join(d) + "\n", len(states)
+    return "\n".join(d) + "\n"
+
+
+def states_file(use, s):
+    return f"states_{'use' if use is not None else 'dc'}{s}.txt"
 
 
 def read_states(run_dir, name, n_states):
@@ -258,8 +308,10 @@ def read_states(run_dir, name, n_states):
 
 
 def superpose(ip, inn, rail):
-    """Currents of all 1024 codes from the states; the largest misfit at
-    CHECK_CODES in LSB; the worst gate-rail distance of all states."""
+    """Currents of all 1024 codes from the states of state_list() (I(OUTP),
+    I(OUTN), gate-rail distance per state, in that order); returns them, the
+    largest misfit at the directly solved codes in LSB (differential), and the
+    worst gate-rail distance of all states."""
     n = N_BITS
     a_p = [ip[1 + k] - ip[0] for k in range(n)]               # steps on code 0
     a_n = [inn[1 + k] - inn[0] for k in range(n)]
@@ -273,13 +325,70 @@ def superpose(ip, inn, rail):
         i_outn.append(inn[0] + sum((1 - w) * x + w * y for x, y, o in zip(a_n, b_n, on) if o))
     checks = [(1023, n + 1)] + [(c, 2 * n + 2 + j) for j, c in enumerate(CHECK_CODES)]
     # judged on the differential current, from which INL and DNL come; each
-    # side alone also carries a common part that grows with the code (0.08
-    # LSB at full scale, tt, first cut), which I(OUTP) + I(OUTN) shows
+    # side alone also carries a common part that grows with the code, which
+    # I(OUTP) + I(OUTN) shows
     misfit = max(abs((ip[s] - inn[s]) - (i_outp[c] - i_outn[c])) / LSB for c, s in checks)
     return i_outp, i_outn, misfit, max(rail)
 
 
+def gain_pct(ip):
+    """Gain error in % from the directly solved states of code 0 and code 1023
+    (state_list() order): exact, where each side of the construction carries a
+    common part that cancels only in the differential."""
+    table = [ip[0]] * 1023 + [ip[N_BITS + 1]]
+    return lin.gain_error_pct(table, I_REF)
+
+
+def decisions(t, vp, vn, cmp_, vdd, edges):
+    """For each decision edge: the input V(OUTP) - V(OUTN) 1 ns before it,
+    the decision (CMP just before the next rising edge), the time points in
+    its window and the longest step there."""
+    import numpy as np
+    out = []
+    for tf in edges:
+        t0 = tf - T_EDGE
+        vin = float(np.interp(t0, t, vp) - np.interp(t0, t, vn))
+        q = bool(np.interp(tf + T_CLKC / 2 - T_EDGE, t, cmp_) > vdd / 2)
+        w = t[(t >= tf + WINDOW_START - 1e-15) & (t <= tf + WINDOW_STOP + 1e-15)]
+        out.append((vin, q, len(w), float(np.max(np.diff(w))) if len(w) > 1 else float("inf")))
+    return out
+
+
+def threshold_misses(vin, q):
+    """Decisions that disagree with the best single threshold on the input,
+    and the gap between the highest input decided 0 and the lowest decided 1
+    (negative when the two overlap)."""
+    order = sorted(set(vin))
+    cands = [order[0] - 1.0] + [(a + b) / 2 for a, b in zip(order, order[1:])] + [order[-1] + 1.0]
+    bad = min(sum(1 for v, d in zip(vin, q) if d != (v > th)) for th in cands)
+    zeros = [v for v, d in zip(vin, q) if not d]
+    ones = [v for v, d in zip(vin, q) if d]
+    gap = (min(ones) - max(zeros)) if zeros and ones else float("inf")
+    return bad, gap
+
+
+def self_check(dc_match, spread, misfit, rail, vdd_low):
+    """Failures of the two-deck method, as sentences (empty when it holds).
+    dc_match, spread, misfit in LSB; rail in V; vdd_low the lowest supply of
+    the decks, V."""
+    failed = []
+    if not dc_match <= DC_MATCH_LSB:
+        failed.append(f"deck 2 misses deck 1's code-512 currents by {dc_match:.4f} LSB"
+                      f" (limit {DC_MATCH_LSB})")
+    if not spread <= SUM_SPREAD_LSB:
+        failed.append(f"I(OUTP) + I(OUTN) strays {spread:.3f} LSB from its mean"
+                      f" (limit {SUM_SPREAD_LSB})")
+    if not misfit <= MISFIT_LSB:
+        failed.append(f"the construction misses a directly solved code by {misfit:.4f} LSB"
+                      f" (limit {MISFIT_LSB})")
+    if not rail <= GATE_RAIL_FRAC * vdd_low:
+        failed.append(f"a switch gate sits {rail * 1000:.1f} mV from its rail"
+                      f" (limit {GATE_RAIL_FRAC * vdd_low * 1000:.1f} mV)")
+    return failed
+
+
 FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
+CPU_S = {}                  # CPU seconds of each deck
 
 
 def run_ngspice(run_dir, deck_name, text, wanted):
@@ -287,9 +396,12 @@ def run_ngspice(run_dir, deck_name, text, wanted):
     with open(path, "w") as f:
         f.write(text)
     log = path[:-3] + ".log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as f:
         rc = subprocess.call(["ngspice", "-b", deck_name], cwd=run_dir,
                              stdout=f, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU_S[deck_name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     with open(log) as f:
         lines = f.read().splitlines()
     errors = [ln for ln in lines if re.search(r"\berror\b", ln, re.I)
@@ -317,6 +429,15 @@ set ngbehavior=hsa
 set numdgt=10
 """
 
+VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))   # the corner's supply
+
+
+def codes_of(state):
+    """MSB trim codes of cells 0..14 and the reference trim code."""
+    codes_m = [sum(1 << b for b in range(5) if state[f"TM{5 * k + b}"]) for k in range(15)]
+    code_r = sum(1 << b for b in range(7) if state[f"TR{b}"])
+    return codes_m, code_r
+
 
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
@@ -325,91 +446,114 @@ def main():
     lib = os.path.join(ROOT, "build", "cosim", "bcd_cal.so")
     if not os.path.isfile(lib):
         raise BenchError(f"{lib} is missing: build it with `make cosim`")
+    if not VDD > 0:
+        raise BenchError("SIGNOFF_VDD is not set")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     seed = os.environ.get("SIGNOFF_SEED", "")
     run = f"static {corner}, " + (f"mismatch seed {seed}" if seed else "no mismatch")
     with open(os.path.join(ROOT, "benches", "cal_logic.inc")) as f:
         logic = f.read().replace("$ROOT", ROOT)
 
-    names = ([f"TM{i}" for i in range(75)] + [f"TR{i}" for i in range(7)]
-             + [f"RND{i}" for i in range(16)] + ["ERR", "DONE"])
-    wanted1 = ["cal_time_us", "ip512", "in512"] + [n.lower() + "_end" for n in names]
+    # deck 1: calibration, then code 512
+    names = TRIMS + ["ERR", "DONE"]
+    wanted1 = ["cal_time_us", "t_done_s", "ip512", "in512"] + [n.lower() + "_end" for n in names]
     f1 = run_ngspice(run_dir, "cal.sp", deck_calibration(logic), wanted1)
-    vdd = VDD
-    if not vdd > 0:
-        raise BenchError("SIGNOFF_VDD is not set")
-    state = {n: f1[n.lower() + "_end"] > vdd / 2 for n in names}
+    state = {n: f1[n.lower() + "_end"] > VDD / 2 for n in names}
     for n in names:   # every logic output must sit at a rail at the end
         v = f1[n.lower() + "_end"]
-        if min(abs(v), abs(vdd - v)) > 0.05 * vdd:
+        if min(abs(v), abs(VDD - v)) > 0.05 * VDD:
             raise BenchError(f"logic output {n} at {v:.3f} V, not at a rail")
     if not state["DONE"]:
         raise BenchError("DONE did not rise in the calibration transient")
+    # The decision windows follow the N = 1 schedule from E0; DONE on time
+    # shows the logic kept it.
+    t_due = T_E0 + CAL_CYCLES * T_CLKC + 2e-9
+    if abs(f1["t_done_s"] - t_due) > DONE_SLIP:
+        raise BenchError(f"DONE rose at {f1['t_done_s'] * 1e6:.4f} us, not at"
+                         f" {t_due * 1e6:.4f} us: the decision windows missed the decisions")
 
-    text, n_states = deck_static(state)
-    run_ngspice(run_dir, "dc.sp", text, ["states_done"])
-    sp, sn, sr = read_states(run_dir, "states_dc.txt", n_states)
+    # the decisions of the calibration: every window kept its breakpoints, and
+    # one threshold on the input serves all 16 searches
+    wave = results.read_wrdata(os.path.join(run_dir, "cal_wave.txt"), nvec=3, singlescale=True)
+    dec = decisions(wave.x, wave.y[:, 0], wave.y[:, 1], wave.y[:, 2], VDD, decision_edges())
+    win_pts = min(d[2] for d in dec)
+    win_step = max(d[3] for d in dec)
+    if win_pts < len(window_points()):
+        raise BenchError(f"a decision window holds {win_pts} time points, fewer than its"
+                         f" {len(window_points())} breakpoints")
+    dec_bad, dec_gap = threshold_misses([d[0] for d in dec], [d[1] for d in dec])
+
+    # deck 2: the found and the mid trims
+    found = {n: state[n] for n in TRIMS}
+    run_ngspice(run_dir, "dc.sp", deck_static([found, precal_trims()]), ["states_done"])
+    n = len(state_list())
+    sp, sn, sr = read_states(run_dir, states_file(None, 0), n)
+    qp, qn, qr = read_states(run_dir, states_file(None, 1), n)
     i_outp, i_outn, misfit, rail = superpose(sp, sn, sr)
-    codes = list(range(1024))
-    results.write_table(os.path.join(run_dir, "static_table.txt"), codes,
+    q_outp, q_outn, misfit_q, rail_q = superpose(qp, qn, qr)
+    results.write_table(os.path.join(run_dir, "static_table.txt"), list(range(1024)),
                         i_outp, i_outn, source="schematic", run=run)
+    results.write_table(os.path.join(run_dir, "static_table_precal.txt"), list(range(1024)),
+                        q_outp, q_outn, source="schematic", run=run + ", before calibration")
 
-    # self-checks of the two-deck method (DR6)
-    s512 = 2 * N_BITS + 2 + CHECK_CODES.index(512)   # deck 2's own DC state of code 512
+    s512 = 2 * N_BITS + 2 + CHECK_CODES.index(512)   # deck 2's own state of code 512
     dc_match = max(abs(sp[s512] - f1["ip512"]), abs(sn[s512] - f1["in512"])) / LSB
     total = [a + b for a, b in zip(i_outp, i_outn)]
     mean_total = sum(total) / len(total)
     spread = max(abs(t - mean_total) for t in total) / LSB
-    rail_mv = rail * 1000
 
-    i_diff = [a - b for a, b in zip(i_outp, i_outn)]
-    L = lin.linearity(i_diff)
+    L = lin.linearity([a - b for a, b in zip(i_outp, i_outn)])
     boundary = max(abs(L.dnl[64 * k]) for k in range(1, 16))  # step into code 64k
-    gain = lin.gain_error_pct(i_outp, I_REF)
+    gain = gain_pct(sp)
+    Q = lin.linearity([a - b for a, b in zip(q_outp, q_outn)])
+    gain_q = gain_pct(qp)
 
-    # the found codes used at the other temperature extreme and supply limit
+    # deck 3: the found codes used at the other temperature extreme and supply limit
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     use = (125 if temp < 50 else -40, 1.71 if VDD >= 1.8 else 1.89)
-    text3, _ = deck_static(state, use=use)
-    run_ngspice(run_dir, "use.sp", text3, ["states_done"])
-    up, un, misfit3, rail3 = superpose(*read_states(run_dir, "states_use.txt", n_states))
+    run_ngspice(run_dir, "use.sp", deck_static([found], use=use), ["states_done"])
+    up, un, misfit3, rail3 = superpose(*read_states(run_dir, states_file(use, 0), n))
     L3 = lin.linearity([a - b for a, b in zip(up, un)])
 
-    codes_m = [sum((1 << b) for b in range(5) if state[f"TM{5 * k + b}"]) for k in range(15)]
-    code_r = sum((1 << b) for b in range(7) if state[f"TR{b}"])
+    codes_m, code_r = codes_of(state)
     margins = [min(c, 31 - c) / 32 for c in codes_m] + [min(code_r, 127 - code_r) / 128]
     figs = [
         ("inl_lsb", L.inl_lsb, "LSB"),
         ("dnl_lsb", L.dnl_lsb, "LSB"),
         ("cal_time_us", f1["cal_time_us"], "us"),
         ("gain_error_pct", gain, "%"),
+        ("inl_precal_lsb", Q.inl_lsb, "LSB"),
+        ("dnl_precal_lsb", Q.dnl_lsb, "LSB"),
+        ("gain_precal_pct", gain_q, "%"),
         ("inl_bestfit_lsb", L.inl_bestfit_lsb, "LSB"),
         ("dnl_boundary_lsb", boundary, "LSB"),
         ("trim_margin_frac", min(margins), "1"),
         ("err", 1.0 if state["ERR"] else 0.0, "1"),
+        ("cal_decisions_bad", dec_bad, "decisions"),
+        ("cal_trip_gap_uv", dec_gap * 1e6, "uV"),
+        ("cal_trip_overlap_uv", max(0.0, -dec_gap) * 1e6, "uV"),
+        ("cal_window_points", win_pts, "1"),
+        ("cal_window_step_ps", win_step * 1e12, "ps"),
         ("dc_match_lsb", dc_match, "LSB"),
         ("sum_spread_lsb", spread, "LSB"),
-        ("gate_rail_mv", rail_mv, "mV"),
-        ("superpose_misfit_lsb", max(misfit, misfit3), "LSB"),
+        ("gate_rail_mv", max(rail, rail_q, rail3) * 1000, "mV"),
+        ("superpose_misfit_lsb", max(misfit, misfit_q, misfit3), "LSB"),
         ("inl_use_lsb", L3.inl_lsb, "LSB"),
         ("dnl_use_lsb", L3.dnl_lsb, "LSB"),
         ("use_temp_c", use[0], "C"),
         ("use_vdd_v", use[1], "V"),
         ("code_ref", code_r, "1"),
-    ] + [(f"code_m{k}", c, "1") for k, c in enumerate(codes_m)]
+    ] + [(f"code_m{k}", c, "1") for k, c in enumerate(codes_m)] + [
+        ("cpu_cal_min", CPU_S["cal.sp"] / 60, "min"),
+        ("cpu_dc_min", CPU_S["dc.sp"] / 60, "min"),
+        ("cpu_use_min", CPU_S["use.sp"] / 60, "min"),
+    ]
     results.print_figures([results.Figure(n, v, u) for n, v, u in figs],
                           source="schematic", run=run,
                           csv_path=os.path.join(run_dir, "static_figures.csv"))
 
-    failed = []
-    if dc_match > 0.02:
-        failed.append(f"deck 2 misses deck 1's code-512 currents by {dc_match:.4f} LSB (limit 0.02)")
-    if spread > 0.5:
-        failed.append(f"I(OUTP) + I(OUTN) strays {spread:.3f} LSB from its mean (limit 0.5)")
-    if misfit > 0.02 or misfit3 > 0.02:
-        failed.append(f"the reconstruction misses a directly solved code by {max(misfit, misfit3):.4f} LSB (limit 0.02)")
-    if max(rail_mv, rail3 * 1000) > 0.05 * 1.71 * 1000:
-        failed.append(f"a switch gate sits {rail_mv:.1f} mV from its rail")
+    failed = self_check(dc_match, spread, max(misfit, misfit_q, misfit3),
+                        max(rail, rail_q, rail3), min(VDD, use[1]))
     if failed:
         raise BenchError("self-check failed: " + "; ".join(failed))
     return 0

@@ -69,19 +69,50 @@ name the run that made them; all are schematic simulations unless stated.
   the code-dependent bias kick is also a distortion term for the model
   (pending bias_recovery).
 
-## Comparator threshold differs between the reference search and the MSB searches (open)
-- Seen: at ss_cold, mismatch sample 6 of the sign-off run, every MSB trim
-  ended at code 9 (others near 15) and the MSB cells stood 1.7 LSB below the
-  binary group: INL 1.82 LSB, DNL 2.02 LSB, gain error -3.1 %. Read from the
-  output voltages before each decision: the comparator tripped at
-  V(OUTP) - V(OUTN) = -1.45 mV in the reference search and at -0.63 mV in the
-  search of cell 0; the offset that should cancel between the two searches
-  differs by 0.8 mV.
-- Cause: not isolated yet. The leading candidate is the comparator's kick at
-  the decision (0.53 mV differential at the clock edges, comparator bench)
-  against source impedances that differ between the searches: the binary
-  group on OUTP in the reference search, one MSB cell in the cell searches.
-- Fix: open (pending cal_offset_step).
+## Comparator threshold differs between the reference search and the MSB searches
+- Seen: at ss_cold, mismatch sample 6 of the first-cut sign-off run, every MSB
+  trim ended at code 9 and the MSB cells stood 1.7 LSB below the binary
+  group: INL 1.82 LSB, DNL 2.02 LSB, gain error -3.1 %. The comparator tripped
+  at -1.45 mV in the reference search and at -0.63 mV in the search of cell 0.
+  With the logic replaced by fixed sources, 36 of 102 decisions of the whole
+  top level lay off one threshold.
+- Cause: the calibration transient's loose step (tmax 10 ns, xtrtol=7) let
+  each cycle's truncation error choose its own step grid through the latch's
+  regeneration (12 to 14 points), so the decision depended on the time step,
+  not only on the input. The comparator alone repeats its step sequence every
+  cycle and stayed monotonic under the same settings: only the whole top
+  level showed it.
+- Fix: breakpoints every 0.2 ns from 0.3 to 2.5 ns after each of the 82
+  falling CLKC edges that carry a decision; 0 of 100 decisions off one
+  threshold (-1.079 mV), and sample 6 calibrates to MSB codes of 15 with INL
+  0.126 LSB (static bench, ss_cold sample 6, schematic, first-cut bias). Deck
+  1 checks its own 82 decisions against one threshold; the comparator
+  transfer bench sweeps each sample's trip point up and down under the same
+  settings. Breakpoints 0.4 ns apart were worse than none (the trip moved
+  12 uV: ngspice drops to first order after each breakpoint).
+
+## Breakpoints dropped from a long PWL source (static bench)
+- Seen: a PWL source past about 6,000 points lost its corners silently.
+- Cause: ngspice's handling of breakpoints of one long source.
+- Fix: the window breakpoints are split over eight sources; the bench counts
+  the points in every window and fails on a short one.
+
+## A DC state fell back to a transient operating point (static bench)
+- Seen: the full-scale state of ss_cold sample 6 came from ngspice's
+  transient operating point when the trims were behavioural sources of the
+  state index.
+- Cause: Newton failed at that point and ngspice quietly changed method.
+- Fix: the trims are plain sources changed with alter between sweeps; a
+  fallback to the transient operating point now fails the bench.
+
+## One side's construction error (static bench)
+- Seen: each output's current built from the DC states carried a common
+  error of about I R / Rout at full scale (up to 1.5 LSB in a synthetic test),
+  which cancels only in the differential current.
+- Cause: the superposition is first order in the output voltages.
+- Fix: the gain error is taken from the directly solved code 0 and code 1023
+  states; INL and DNL from the differential construction, bounded by the
+  directly solved codes.
 
 ## Direct .dc of all 1024 codes too slow (static bench)
 - Seen: about 1 s a code: 17 minutes a run (tt, 128 codes timed), against the
@@ -186,3 +217,69 @@ name the run that made them; all are schematic simulations unless stated.
   trim_leak5 hold it at the five corners. l=0.5 at the minimum width first
   collapsed the off node of bit 6 to 0.04 V at ss_cold (the stack in triode),
   hence the widths.
+
+## Unit sources 31 mV above saturation (bias)
+- Seen: at tt the unit source's drain sat at 0.264 V against a saturation
+  voltage of 0.233 V; gds/I was 0.40 /V, so every move of the cascode node
+  reached the current. Hot corners need the drain at 0.41 V or more (Vdsat
+  0.30 to 0.31 V there).
+- Cause: VBC was set as Vgs of a cascode replica plus Ib * RB with a small Ib
+  through 37 kohm; the hand sum used a smaller Vdsat than the kit's models.
+- Fix: 125 uA into 64 cascode units at their own density stacked on a poly
+  resistor, so the drain node equals I x R (0.45 to 0.55 V) and rises with
+  temperature as Vdsat does: 198 to 319 mV of margin for the sources, 134 to
+  476 mV for the cascodes (headroom bench, five corners, schematic). The
+  first resistor (l = 4.4 um) gave 0.61 V: the poly's end resistance (about
+  0.9 kohm) was left out of the hand sum; l = 3.4 um gives 0.51 V.
+
+## Bias tails of a microsecond after every enable change (bias)
+- Seen: VBC a 37 kohm node (tau about 250 ns), VBN behind 10 kohm against
+  175 pF of array gates; static deck 1 had to hold its code 1.2 us.
+- Cause: both bias lines were high-impedance nodes decoupled only by the
+  array's own gates.
+- Fix: a replica loop whose follower drives VBN and 125 uA through VBC's
+  diode with 20 pF: every wait of the calibration ends within 0.0015 LSB of
+  the settled bias, a full-scale code step within 0.01 LSB after 300 ns
+  (bias recovery bench, schematic).
+
+## VBN loop: margin, then a thick-oxide follower (bias)
+- Seen: with the 13 pF integrator alone the loop had 50 degrees of phase
+  margin; the first follower that fixed the IREF pin's compliance was a
+  native 3.3 V device, outside the 1.8 V devices the DAC is built of; a low-
+  threshold 1.8 V follower in strong inversion left IREF only 66 mV below VDD
+  at ss_cold; a wide one (w = 80) raised the loop gain above 3 MHz.
+- Cause: the follower's gate voltage sets the IREF pin's voltage (VBN plus
+  its Vgs), and its gm sets the loop gain beyond the integrator's zero.
+- Fix: a low-threshold follower w = 40, l = 0.15 in weak inversion (IREF 0.12
+  V below VDD at ss_cold), 52 pF with a 1.6 kohm zero: phase margin 92 to 106
+  degrees at the five corners and six crossed ones (bias loop bench).
+
+## Settle deck: probes and vectors lost in ngspice loops (benches)
+- Seen: the headroom deck read no device parameter inside a foreach, and the
+  first settle and recovery runs had no sensitivities.
+- Cause: `@m.$d.model[...]` inside a foreach yields nothing and keeps the old
+  value (it needs `{$d}`); vectors made after one analysis are gone after the
+  next.
+- Fix: `{$d}`, a count of the devices read (no figure unless all were read),
+  and values carried across analyses as strings.
+
+## Drawn array: first DRC and LVS faults (layout)
+- Seen: 206 metal-1 width errors, an m3 pad under minimum area, LU.2 on the
+  NMOS bit switches, nwell faults at the last trim row, a p-tap 0.16 um from a
+  switch, and LVS reporting "VBN lacks 44 gates".
+- Cause: the dummies' gate tie drawn on the wrong side of its strip (a sign
+  slip); a 0.125 um2 m3 pad in the gate via stack; the PMOS switches' nwell
+  column between the NMOS switches and their taps; the nwell ended through the
+  last n-tap; the VBN lines stopped below the top row's gate track.
+- Fix: each mended in the drawing script (tie from the strip's outer edge,
+  0.5 x 0.5 um pads, a p-tap beside each NMOS switch, nwell extended, VBN
+  lines up to the gate track).
+
+## The sign-off's extraction had one device a finger (layout)
+- Seen: 5,031 devices from the drawn array against 651 in the schematic:
+  every bench on the extracted array would run several times slower.
+- Cause: the sign-off's extraction writes each finger as its own device.
+- Fix: the layout's make target extracts with Magic itself, merging parallel
+  fingers (ext2spice merge aggressive), and the configuration names that
+  netlist as the block's extraction; the sign-off matches it against the
+  schematic.
