@@ -483,18 +483,16 @@ def main():
                          f" {len(window_points())} breakpoints")
     dec_bad, dec_gap = threshold_misses([d[0] for d in dec], [d[1] for d in dec])
 
-    # deck 2: the found and the mid trims
+    # deck 2: the found trims. The same states with the trims at mid code
+    # (precal_trims, the figures before calibration) doubled its cost; they
+    # are left out of the sign-off runs.
     found = {n: state[n] for n in TRIMS}
-    run_ngspice(run_dir, "dc.sp", deck_static([found, precal_trims()]), ["states_done"])
+    run_ngspice(run_dir, "dc.sp", deck_static([found]), ["states_done"])
     n = len(state_list())
     sp, sn, sr = read_states(run_dir, states_file(None, 0), n)
-    qp, qn, qr = read_states(run_dir, states_file(None, 1), n)
     i_outp, i_outn, misfit, rail = superpose(sp, sn, sr)
-    q_outp, q_outn, misfit_q, rail_q = superpose(qp, qn, qr)
     results.write_table(os.path.join(run_dir, "static_table.txt"), list(range(1024)),
                         i_outp, i_outn, source="schematic", run=run)
-    results.write_table(os.path.join(run_dir, "static_table_precal.txt"), list(range(1024)),
-                        q_outp, q_outn, source="schematic", run=run + ", before calibration")
 
     s512 = 2 * N_BITS + 2 + CHECK_CODES.index(512)   # deck 2's own state of code 512
     dc_match = max(abs(sp[s512] - f1["ip512"]), abs(sn[s512] - f1["in512"])) / LSB
@@ -505,8 +503,6 @@ def main():
     L = lin.linearity([a - b for a, b in zip(i_outp, i_outn)])
     boundary = max(abs(L.dnl[64 * k]) for k in range(1, 16))  # step into code 64k
     gain = gain_pct(sp)
-    Q = lin.linearity([a - b for a, b in zip(q_outp, q_outn)])
-    gain_q = gain_pct(qp)
 
     # deck 3: the found codes used at the other temperature extreme and supply limit
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
@@ -522,9 +518,6 @@ def main():
         ("dnl_lsb", L.dnl_lsb, "LSB"),
         ("cal_time_us", f1["cal_time_us"], "us"),
         ("gain_error_pct", gain, "%"),
-        ("inl_precal_lsb", Q.inl_lsb, "LSB"),
-        ("dnl_precal_lsb", Q.dnl_lsb, "LSB"),
-        ("gain_precal_pct", gain_q, "%"),
         ("inl_bestfit_lsb", L.inl_bestfit_lsb, "LSB"),
         ("dnl_boundary_lsb", boundary, "LSB"),
         ("trim_margin_frac", min(margins), "1"),
@@ -536,8 +529,8 @@ def main():
         ("cal_window_step_ps", win_step * 1e12, "ps"),
         ("dc_match_lsb", dc_match, "LSB"),
         ("sum_spread_lsb", spread, "LSB"),
-        ("gate_rail_mv", max(rail, rail_q, rail3) * 1000, "mV"),
-        ("superpose_misfit_lsb", max(misfit, misfit_q, misfit3), "LSB"),
+        ("gate_rail_mv", max(rail, rail3) * 1000, "mV"),
+        ("superpose_misfit_lsb", max(misfit, misfit3), "LSB"),
         ("inl_use_lsb", L3.inl_lsb, "LSB"),
         ("dnl_use_lsb", L3.dnl_lsb, "LSB"),
         ("use_temp_c", use[0], "C"),
@@ -552,8 +545,8 @@ def main():
                           source="schematic", run=run,
                           csv_path=os.path.join(run_dir, "static_figures.csv"))
 
-    failed = self_check(dc_match, spread, max(misfit, misfit_q, misfit3),
-                        max(rail, rail_q, rail3), min(VDD, use[1]))
+    failed = self_check(dc_match, spread, max(misfit, misfit3),
+                        max(rail, rail3), min(VDD, use[1]))
     if failed:
         raise BenchError("self-check failed: " + "; ".join(failed))
     return 0

@@ -13,9 +13,7 @@
 * + 7-bit trim (code 62 = 20 LSB at tt): -20 to +21 LSB (DR2).
 * Cascode per segment: n units of w=2 l=0.5 at VBC; its drain is the cell node
 * S, which goes to the cell's switch pair in bcd_driver.
-* Estimated wire loads (first cut, until the array is drawn): 40 fF on each S
-* net (about 150 um of metal from the array to its switch pair), 0.5 pF on VBN
-* and on VBC (the bias lines along the array). They go when the layout comes.
+* Wire loads come from the drawn array's extraction (layout/bcd_msb_array.tcl).
 * Ports: the supplies come right after S15: ngspice's parameter pass rewrites a
 * node named like the parameter vdd late on a long instance line.
 * VDD: the trim bits' off-state switches return their current to it.
@@ -47,25 +45,6 @@ XC12 S12 TM60 TM61 TM62 TM63 TM64 RND12 VBN VBC VDD VSS bcd_msb_cell
 XC13 S13 TM65 TM66 TM67 TM68 TM69 RND13 VBN VBC VDD VSS bcd_msb_cell
 XC14 S14 TM70 TM71 TM72 TM73 TM74 RND14 VBN VBC VDD VSS bcd_msb_cell
 XC15 S15 TR0 TR1 TR2 TR3 TR4 TR5 TR6 RND15 VBN VBC VDD VSS bcd_ref_cell
-* estimated wire loads (go when the layout comes)
-CW0 S0 VSS 40f
-CW1 S1 VSS 40f
-CW2 S2 VSS 40f
-CW3 S3 VSS 40f
-CW4 S4 VSS 40f
-CW5 S5 VSS 40f
-CW6 S6 VSS 40f
-CW7 S7 VSS 40f
-CW8 S8 VSS 40f
-CW9 S9 VSS 40f
-CW10 S10 VSS 40f
-CW11 S11 VSS 40f
-CW12 S12 VSS 40f
-CW13 S13 VSS 40f
-CW14 S14 VSS 40f
-CW15 S15 VSS 40f
-CWBN VBN VSS 0.5p
-CWBC VBC VSS 0.5p
 * edge dummies: 36 units around the 16 cells, gate, drain and source at VSS
 XDUM VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 mult=36 m=36 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bcd_msb_array
