@@ -1,24 +1,20 @@
-* bcd_msb_array: the 15 thermometer MSB cells (64 LSB each) and the reference
-* cell (64 LSB), each a cascoded NMOS source split into 4 segments, with its
-* trim DAC and rounding unit beside it (blucaldac architecture, Blocks). The drawn core.
-*
-* Unit device: the LSB unit of bcd_lsb_array, w=2 l=8 (1.953 uA at VBN). Every
-* segment is built of that very unit (same w and l, multiplicity n): the kit
-* scales corner threshold shifts by 1/W and 1/L, so sharing w and l keeps the
-* MSB/LSB ratio fixed over corners (DR3). Mismatch of a segment is that of n
-* units (mult = m, the kit's convention); the cell then has sigma about 0.35 %
-* of 59 LSB = 0.2 LSB, far inside the trim span of +-4.8 LSB.
-* MSB cell: main 59 LSB (segments 15+15+15+14 units) + 5-bit trim of 0.325 LSB
-* (codes 15 and 16 give 63.9 and 64.2 LSB at tt). Reference: main 44 LSB (4 x 11)
-* + 7-bit trim (code 62 = 20 LSB at tt): -20 to +21 LSB (DR2).
+* ------------------------------------------------------------------------------
+* bcd_msb_array.spice: MSB and reference source array, the drawn core
+* ------------------------------------------------------------------------------
+* Unit device: the LSB unit of bcd_lsb_array, w=2 l=8 (1.953 uA at VBN); every
+* segment is made of it (multiplicity n), because the kit scales corner
+* threshold shifts by 1/W and 1/L: one device keeps the MSB/LSB ratio over
+* corners. A segment's mismatch is that of n units (mult = m): about 0.35 %
+* of 59 LSB = 0.2 LSB a cell, far inside the trim span of +-4.8 LSB.
+* MSB cell: main 59 LSB (segments 15+15+15+14 units) and a 5-bit trim;
+* reference: main 44 LSB (4 x 11) and a 7-bit trim (datasheet section 4.1).
 * Cascode per segment: n units of w=2 l=0.5 at VBC; its drain is the cell node
 * S, which goes to the cell's switch pair in bcd_driver.
-* Wire loads come from the drawn array's extraction (layout/bcd_msb_array.tcl).
-* Ports: the supplies come right after S15: ngspice's parameter pass rewrites a
-* node named like the parameter vdd late on a long instance line.
+* No wire loads here: they come from the drawn array's extraction.
+* Hazard: the supplies come right after S15, because ngspice's parameter pass
+* rewrites a node named like the parameter vdd late on a long instance line.
 * VDD: the trim bits' off-state switches return their current to it.
-* Dummies: a ring of unit devices at the array edge, all terminals at VSS
-* (drawn for etch uniformity; electrically only junction capacitance on VSS).
+* XDUM: the ring of dummy units at the array edge, all terminals at VSS.
 .include bcd_trim.spice
 
 .subckt bcd_msb_array S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15

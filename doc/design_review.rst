@@ -29,7 +29,7 @@ datasheet section 6 fails), low (a bench or document fault).
      - A rounding unit of half a trim step beside each trim DAC, on after its
        search (datasheet sections 4.2, 5).
      - Logic bench (RND after each search, codes frozen after it); static
-       bench prints dnl_boundary_lsb. @DR1
+       bench prints dnl_boundary_lsb. Logic bench 34 of 34 cases pass; DNL at the MSB boundaries in the sign-off run's static figures (README, Results).
    * - DR2
      - A reference span sized at 200 ohm covers only +-10.2 mV at 166 ohm
        against a 4-sigma offset of 12 mV.
@@ -37,14 +37,14 @@ datasheet section 6 fails), low (a bench or document fault).
      - Comparator offset sigma <= 1.4 mV; 7-bit span +-19.5 LSB; corner
        ff_cold judged.
      - Project row cmp_offset (20 seeds, tt). The run with a forced
-       +-4 sigma offset at ff_cold is pending (edge_offset_4sigma). @DR2
+       +-4 sigma offset at ff_cold is pending (edge_offset_4sigma). Offset sigma 0.99 mV over 40 seeds at tt (first-cut offset bench).
    * - DR3
      - MSB segments and LSB units of different geometry drift apart by about
        1 LSB per MSB cell between ss and ff.
      - high
      - One unit device for both (w = 2, l = 8); every final trim code within
        1/8 to 7/8 of its range.
-     - Static bench prints trim_margin_frac at every corner. @DR3
+     - Static bench prints trim_margin_frac at every corner. Smallest margin 0.47 of the range at tt (static bench, no mismatch, schematic); every corner in the sign-off run.
    * - DR4
      - Enabling 128 LSB kicks VBN 3.5 mV 50 ns before the first reference
        decision; waits shorter than the bias's recovery.
@@ -53,14 +53,14 @@ datasheet section 6 fails), low (a bench or document fault).
        swap, 16 before DONE; dump switches keep parked cells in saturation.
      - Bias recovery bench (project rows); the first reference decision after
        1 and after 16 cycles and the supply-ramp run are pending
-       (edge_first_decision, edge_reset_ramp). @DR4
+       (edge_first_decision, edge_reset_ramp). Every wait of the calibration ends within 0.0013 LSB of the settled bias at all five corners (bias recovery bench, schematic).
    * - DR5
      - An NMOS StrongARM strobed by CLKC decides on the rising edge, where
        the logic samples: every decision one bit late.
      - high
      - CLKC inverted inside; Q valid from the falling edge, held through the
        rising edge.
-     - Project row cmp_decision at every corner. @DR5
+     - Project row cmp_decision at every corner. 1.36 to 2.28 ns over the five corners and six crossed ones (comparator bench, schematic).
    * - DR6
      - The static bench's .dc after the transient restarts from t = 0: the
        reset state is swept.
@@ -68,7 +68,7 @@ datasheet section 6 fails), low (a bench or document fault).
      - Two decks with one header and netlist; deck 2 holds the found codes
        as sources and must reproduce deck 1's code-512 currents within
        0.02 LSB; I(OUTP) + I(OUTN) and switch-gate self-checks.
-     - Static bench exits 1 on a self-check miss. @DR6
+     - Static bench exits 1 on a self-check miss. Deck 2 against deck 1 at tt: 0.00008 LSB; construction against directly solved codes 0.0011 LSB (static bench, tt, no mismatch, schematic).
    * - DR7
      - A model that re-runs the N = 1 search from a measured offset flips
        codes on a 20 uV threshold error: the agree row would judge thresholds.
@@ -89,14 +89,14 @@ datasheet section 6 fails), low (a bench or document fault).
      - medium
      - VBN by a Kelvin line from the array's ground centroid; VSS mesh fed
        from both ends; drop shown by hand from the drawn metal.
-     - Layout notes (layout/README.md). @DR9
+     - Layout notes (layout/README.md). 75 uV worst, 41 uV across the array at 2 mA, by hand from the drawn metal.
    * - DR10
      - At 237 ohm the output time constant with 2 pF is 0.47 ns: settling
        needs 4.5 ns against a 4 ns budget.
      - medium
      - Own output capacitance <= 0.73 pF per side; settle target 4.5 ns at
        ss_hot.
-     - Settle row at every corner. @DR10
+     - Settle row at every corner. 2.1 to 3.3 ns at the five corners (settle bench, schematic without the drawn wiring; pending drawn_array_benches).
    * - DR11
      - The comparator's kickback in use lands at 10 MHz beside the 9.8 MHz
        tone.
@@ -130,7 +130,7 @@ datasheet section 6 fails), low (a bench or document fault).
      - Trim units of series w = 1.4, l = 8 devices (0.02 LSB over the same
        range, first-cut stack bench, schematic).
      - Project rows inl_use and dnl_use: the codes found at the corner, used
-       at the other temperature extreme and supply limit. @C1
+       at the other temperature extreme and supply limit. 0.19 / 0.21 LSB at tt, codes found at 27 C used at 125 C and 1.71 V (static bench, no mismatch, schematic).
    * - C2
      - Fed the transistors' codes, the agree row cannot find a wrong model
        search.
@@ -175,7 +175,7 @@ datasheet section 6 fails), low (a bench or document fault).
      - The calibration transient bounds its time step through each decision
        window.
      - Comparator transfer bench under the same options (project row, every
-       corner, 6 samples). @R1
+       corner, 6 samples). 0 of 100 decisions off one threshold at ss_cold sample 6 (whole top level, fixed sources); sample 6 now calibrates to MSB codes 15, INL 0.126 LSB (static bench, first-cut bias); transfer row met at every corner, 6 samples; the planted weak StrongARM reset is caught.
    * - R2
      - The settle bench started with CLK low: every jam latch metastable at
        the operating point; its resolution kicked the bias and gave 50.6 ns
@@ -183,29 +183,29 @@ datasheet section 6 fails), low (a bench or document fault).
      - high
      - Transient benches start with the latches transparent; a run that
        drifts before its step is void.
-     - Settle bench at every corner. @R2
+     - Settle bench at every corner. 2.1 to 3.3 ns at the five corners, drift before each step under 0.0001 LSB (settle bench, schematic).
    * - R3
      - The unit source's drain sat 31 mV above saturation at tt.
      - high
      - Bias redesigned (datasheet section 4.6).
-     - Headroom bench (project rows, every corner). @R3
+     - Headroom bench (project rows, every corner). Smallest margins 198 mV (source), 134 mV (cascode), 267 mV (switch) over the five corners; 136 mV worst at six crossed corners (headroom bench, schematic).
    * - R4
      - VBC a 37 kohm node, VBN behind 10 kohm: microsecond tails after each
        enable change and code step.
      - high
      - Low-impedance VBN and VBC (datasheet section 4.6).
-     - Bias recovery bench (project rows). @R4
+     - Bias recovery bench (project rows). Worst wait 0.0012 LSB, 0 LSB 300 ns after a full-scale code step; bias kick on the settle steps 0.001 LSB (bias recovery and settle benches).
    * - R5
      - The binary trims' major carry over the 0.05 LSB DNL target at
        4 sigma.
      - medium
      - 7-bit unit on eight times the gate area (datasheet section 4.2).
-     - Trim Monte Carlo bench (project rows trim_carry7, trim_carry5). @R5
+     - Trim Monte Carlo bench (project rows trim_carry7, trim_carry5). Carry sigma 0.0065 LSB (7-bit) and 0.0114 LSB (5-bit), 40 seeds at tt; without mismatch under 0.0006 LSB at every corner and crossing.
    * - R6
      - Settling judged against a mean that still moves.
      - medium
      - Final value after a long hold.
-     - Settle post script and its tests (tests/test_settle_post.py). @R6
+     - Settle post script and its tests (tests/test_settle_post.py). Settle post script voids a run drifting by 0.1 LSB; 11 tests.
    * - R7
      - Measurement code without tests: settle post, the construction of all
        codes from DC states, the peak and worst-spur picks, a file read
@@ -213,7 +213,7 @@ datasheet section 6 fails), low (a bench or document fault).
      - medium
      - Tests with known answers.
      - tests/test_settle_post.py, tests/test_static_superpose.py,
-       tests/test_peaks.py. @R7
+       tests/test_peaks.py. 74 pytest tests pass.
    * - R8
      - The pending list lacked keys for planted faults, before-calibration
        figures, the other CLK edge's feedthrough and the comparator's spur in

@@ -5,8 +5,8 @@ blucaldac is a 10-bit, 100 MS/s segmented current-steering DAC on SKY130
 transmit DAC of an industrial ultrasonic flow meter, where pulse shape and
 tone purity depend on cell matching. Full scale is 2 mA into 200 ohm per side;
 its main figure is INL within 1 LSB after calibration, from 1.71 to 1.89 V and
--40 to 125 C. This is the first cut of the whole circuit, schematic only,
-closed at the typical corner; see "Status" for what is not met or not built.
+-40 to 125 C. The design description is the datasheet (doc/datasheet.md); see
+"Status" for what is not met or not built yet.
 
 ## Block diagram
 
@@ -33,71 +33,66 @@ Cells 0..14 are the thermometer MSBs (64 LSB each), 15 the reference cell
 LSB. At power-up the logic trims the reference cell against the binary group
 and then each MSB cell against the reference, by successive approximation
 through the one comparator, so comparator offset and load mismatch cancel
-(the plan: blucaldac architecture, Calibration sequence). One block a file in
-cells/; the top level is cells/blucaldac.spice.
+(datasheet, section 5). One block a file in cells/; the top level is
+cells/blucaldac.spice.
 
 ## Results
 
-Every figure below is from a schematic simulation (source: schematic); none is
-from extracted layout yet (the array is not drawn) and none from the model
-(not built). Each names the run that made it.
+Figures are from simulations of the schematic unless a row says "extracted
+layout"; none is from the model (not built). Each names its run.
 
-Sign-off run of the first cut: `signoff run signoff/blucaldac.toml`, all five
-corners of the limits, 6 fixed mismatch seeds a corner for the static rows
-(the run's spec/values.csv; 45 minutes of the spec check on 8 cores). The
-plot docs/static_tt.png (INL and DNL against code, tt, mismatch seed 1, the
-worst tt sample) was drawn from that run's table by benches/plot_static.py.
+RESULTS_TABLE
 
-| row (limit) | tt | ss_cold | ss_hot | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| INL after calibration, LSB (<= 1.0) | 0.47 | **1.82** | 0.34 | (0.74) | (0.51) |
-| DNL after calibration, LSB (<= 0.75) | 0.28 | **2.02** | 0.21 | (0.30) | (0.30) |
-| calibration time, us (<= 20) | 14.43 | 14.43 | 14.43 | (14.43) | (14.43) |
-| gain error, % (-2..2) | -0.26..0.42 | **-3.10**..0.22 | -0.40..0.28 | (-0.05..0.28) | (-0.39..0.33) |
-| settling, ns (<= 6) | **50.6** | 3.34 | 3.72 | **55.5** | 2.55 |
-| power, mW (<= 9, tt only) | 4.48 | | | | |
-| INL with the codes used at the other temperature and supply, LSB (project, <= 1.0) | 0.48 | **1.89** | 0.31 | (0.70) | (0.55) |
+### Development runs of this revision (schematic, one run each)
 
-Project rows of the blocks, same run: comparator decision after CLKC falls
-2.29 ns worst (ss_hot; limit 5 ns); comparator offset sigma 1.01 mV (20 seeds,
-tt; budget 1.4 mV); CLK to switch-gate crossing 0.564 ns worst (ss_cold;
-budget 0.6 ns); comparator static while CAL = 0 and switch gates at their
-rails at every corner.
+| bench | figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | run |
+|---|---|---|---|---|---|---|---|
+| settle | settling, ns (row: 6) | 2.63 | 3.03 | 3.30 | 2.38 | 2.12 | signoff sim settle, lead folders |
+| headroom | source / cascode / switch margin, mV (rows: 100) | 281 / 294 / 383 | 319 / 140 / 416 | 246 / 134 / 267 | 198 / 462 / 326 | 272 / 476 / 456 | signoff sim headroom |
+| bias_loop | phase margin, deg (row: 60) | 99 | 105 | 98 | 94 | 100 | signoff sim bias_loop |
+| bias_recovery | worst wait, LSB (row: 0.05) | 0.0007 | 0.0008 | 0.0012 | 0.0006 | 0.00003 | signoff sim bias_recovery |
+| power | mW (row: 9, tt) | 4.95 | | | | | signoff sim power |
+| static | INL / DNL after calibration, LSB, no mismatch | 0.108 / 0.115 | | | | | static bench at tt, no mismatch |
+| trim_mc | carry sigma, 7-bit / 5-bit, LSB (rows: 0.0125) | 0.0065 / 0.0114 (40 seeds) | | | | | signoff sim trim_mc |
 
-Worst of the six samples; bold: missed. Figures in brackets were printed by
-runs whose static bench then exited on its own self-checks (deck 2 against
-deck 1 at code 512, and the construction of all codes from DC states,
-reaching 0.033 and 0.032 LSB at the fast corners against 0.02 LSB), so the
-sign-off takes no value from them. ss_cold's misses come from one sample
-(sample 6) whose reference search and MSB searches saw the comparator trip
-0.8 mV apart; the other five samples there reach at most 0.40 LSB INL and
-0.28 LSB DNL. The settling misses at tt and ff_hot are the bias recovering
-from the step's kick. All of these stand in signoff/pending with their
-reasons.
+The same figures at six crossed corners (ss at 1.89 V and -40 C; ff at
+1.71 V and 125 C with low and with high resistors; ss at 125 C with low
+resistors; sf at -40 C; fs at 125 C, each at 1.71 V unless stated): comparator
+decision 1.36 to 2.28 ns with no wrong decision; driver crossing 0.41 to
+0.55 ns; headroom at least 136 mV (source, ss hot with low resistors);
+bias loop phase margin 92 to 105 deg; trim carry without mismatch under
+0.0006 LSB. Before the trims' off-bit PMOS switches were lengthened, fs at
+125 C put 0.034 LSB on the 7-bit carry (doc/failures.md).
 
-From the same run: the calibration logic's bench passes 34 of 34 cases, and
-DONE rises 14.43 us after the reset release at every corner. The settle and
-power benches run with the trims at mid code and RND off, not with found
-codes; a table of every figure before and after calibration waits for the
-datasheet (pending).
+### Run time (one ngspice thread a run)
 
-Run time of one bench run at tt, one ngspice thread (wall time of the same
-run on a loaded 8-core machine): static 8.0 minutes (calibration transient
-4.7, the two DC decks 1.6 each; the plan's budget 5), settle 1.6 (budget 2),
-power 6.4 (budget 5).
+CPU-minutes of one run, measured on this machine with other runs beside it:
+static 16 at tt (calibration transient 10.2, DC states 3.3, other
+temperature 2.5; the transient alone about 19 at ff_cold); settle 8.4; bias
+recovery 4.7; comparator 3.4; power 12; headroom 0.5; comparator transfer
+0.2; trim Monte Carlo 0.2 to 0.5 a seed; driver 0.5; comparator offset 0.15;
+bias loop 0.1; the array's own sign-off (DRC, LVS, extraction, its row and
+fault) about 20. The static bench is over its 5-minute target (pending
+static_cost).
 
-Gate area of the current sources (hand count from the netlists): LSB array
-64 units of 16 um2 = 1,024 um2; MSB and reference main segments 929 units =
-14,864 um2; trim DACs and rounding units 13,990 um2. The LSB unit is sized for
-DNL without calibration (sigma(I)/I 0.70 %, 60 instances at tt), the MSB
-segments for output impedance with the same unit device, their matching left
-to the trims.
+### Layout
+
+![bcd_msb_array](doc/bcd_msb_array.png)
+
+The MSB and reference array (layout/, Magic Tcl from the kit's device
+generators): 213,060 um2 (360.7 x 590.8 um, signoff run of
+signoff/bcd_msb_array.toml: DRC clean, LVS matched, 679 devices). Gate areas
+(schematic): LSB array 1,024 um2; MSB and reference main segments 14,864
+um2; trim and rounding sources 36,740 um2 (MSB trims 11,090, reference trim
+25,650). Ground drop at 2 mA by hand from the drawn metal: 75 uV worst, 41 uV
+across the array (layout/README.md; target 0.2 mV).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool of this machine: CI runs
-`signoff run signoff/blucaldac.toml`, which compares the locked limits
-itself. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+`signoff run signoff/blucaldac.toml` (the DAC, kind models), which compares
+the locked limits itself, and `signoff run signoff/bcd_msb_array.toml` (the
+drawn array, kind analog). Its last line is the verdict, and only SIGNOFF PASS is signed off.
 While rows are pending the run ends in SIGNOFF OPEN: every figure not met yet,
 and every row, cell and fault of the specification not built yet, stands in
 signoff/pending with its reason, and CI prints that list.
@@ -111,14 +106,16 @@ and the SKY130 kit come with it; the Python packages are installed by
     make run     # main job: builds the logic's d_cosim library, calibrates at tt
                  # (N = 1), takes the static currents of all 1024 codes, prints
                  # INL, DNL, gain error, calibration time and the trim codes
-    make test    # the tests: pytest, the logic bench, the whole sign-off run
+    make test    # the tests: pytest, the logic bench, the layout build and
+                 # every sign-off configuration in signoff/
 
 `bash .ci/run` is what CI runs: it installs the packages and calls `make test`.
 
 ## Using the IP
 
-- Supply 1.71 to 1.89 V; IREF 31.25 uA into the IREF pin (1 LSB = IREF/16);
-  OUTP and OUTN each carry 200 ohm to VDD inside the IP.
+- Supply 1.71 to 1.89 V; IREF 31.25 uA into the IREF pin (1 LSB = IREF/16).
+  The pin sits 0.12 V (ss, 1.71 V, -40 C) to 0.6 V below VDD. OUTP and OUTN
+  each carry 200 ohm to VDD inside the IP.
 - Keep RST_N low until VDD is at least 1.71 V and IREF and CLKC (10 MHz) run;
   release it at least a CLKC cycle after CLKC starts. Calibration takes 144
   CLKC cycles at NAVG = 0 (N = 1) and 1374 at NAVG = 1 (N = 16) from the first
@@ -137,26 +134,21 @@ and the SKY130 kit come with it; the Python packages are installed by
   reasons for their sizes beside the devices.
 - rtl/bcd_cal.sv: the calibration sequencer (synthesisable SystemVerilog) and
   its bench rtl/tb_bcd_cal.sv.
+- layout/: the drawn MSB and reference array (Magic Tcl, its Makefile, a deck
+  of its node capacitances, layout notes).
 - benches/: the benches (plain decks and command benches) and their scripts;
-  benches/make_decks.py writes settle.sp and power.sp, benches/gen_cal_logic.py
-  writes cal_logic.inc (the d_cosim hookup).
+  benches/make_decks.py writes settle.sp, power.sp, headroom.sp and
+  bias_recovery.sp, benches/gen_cal_logic.py writes cal_logic.inc (the
+  d_cosim hookup).
 - blucaldac/: Python product code: INL and DNL, SFDR, strict readers of the
   benches' result files.
-- tests/: pytest; tests/cases/ holds inputs written by tests/cases/make_cases.py.
-- signoff/: the limits (an equal copy of the locked file), the configuration
-  and the pending list.
-- docs/: design failures, the review table; doc/: the cases of the second
-  review of the plan.
+- tests/: pytest; tests/cases/ holds inputs written by tests/cases/make_cases.py;
+  tests/faults/ the planted faults (patches the sign-off applies to a copy).
+- signoff/: the limits (an equal copy of the locked file), the two
+  configurations and the pending list.
+- doc/: the datasheet, the review table (design_review.rst), the design
+  failures, plots.
 
 ## Status
 
-First cut of the whole circuit (issue: the whole blucaldac circuit, first
-cut, working at the typical corner in CI): every block is a transistor-level
-subcircuit, the logic runs in the transient through d_cosim, and the static,
-settle and power benches run at all five corners. At tt the project row
-inl_tt (6 samples) is met. Not met yet or not built yet, each with its reason
-in signoff/pending: the corner rows above, the model and the agree bench, the
-drawn and extracted array, the logic's flow, the datasheet and the edge runs
-of the design review. The design failures met on the way, with cause and
-fix, are in docs/failures.md; the review table (DR1 to DR12) in docs/review.md;
-the cases of the second review of the plan in doc/design_review.rst.
+STATUS_TEXT

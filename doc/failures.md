@@ -283,3 +283,27 @@ name the run that made them; all are schematic simulations unless stated.
   fingers (ext2spice merge aggressive), and the configuration names that
   netlist as the block's extraction; the sign-off matches it against the
   schematic.
+
+## S lines lengthened by the taller trim band (layout)
+- Seen: with the 7-bit trim's six-level stacks every S line crossed a band
+  some 250 um taller, and the S nodes came out at 186 to 262 fF at tt
+  (extracted), against 95 to 97 fF in the schematic.
+- Cause: the pins sat at the bottom edge, below the trim band.
+- Fix: pins at the top edge, each S line ending at its lowest stub, and the
+  reference trim's last level with its cascodes and switches next to the main
+  array: the MSB cells' S nodes 134 to 166 fF at tt. The reference's S15
+  reaches 264 fF at ff_hot, where bit 6's triode switch joins its 192-finger
+  cascode's drain to S15; the reference is parked in use, so the array's
+  capacitance row judges S0..S14 and prints S15 apart.
+- Also met: Magic's nwell.4 on a tapless nwell column through the tail rows
+  (the column now ends at the lowest switch row).
+
+## A working file lost to a checkout (process)
+- Seen: an uncommitted rewrite of the static bench was overwritten by
+  `git checkout` of that path while trying to undo a local experiment.
+- Cause: the experiment and the rewrite were in the same uncommitted file.
+- Fix: the rewrite was rebuilt from a copy of an earlier state and the
+  functions last printed; the decks it writes were checked byte for byte
+  against those of a run of the lost version (calibration, DC and other-
+  temperature decks identical at tt), and its figures at tt equal that run's.
+  Work is committed as it lands.

@@ -1,4 +1,5 @@
-# bcd_msb_array layout
+bcd_msb_array layout
+====================
 
 The MSB and reference source array (cells/bcd_msb_array.spice with
 cells/bcd_trim.spice) drawn by one Magic Tcl script, bcd_msb_array.tcl,
@@ -16,7 +17,7 @@ has devices besides its dummies. The sign-off configuration (signoff/bcd_msb_arr
 names it as the block's extraction; the sign-off checks it against the
 schematic.
 
-## Drawn topology
+## 1. Drawn topology
 
 Every schematic device is one generator device (fingers = m), or, where it
 does not fit a row, 16-finger devices in parallel:
@@ -37,7 +38,7 @@ The drawn dummies outnumber the schematic's XDUM (36 units): 227 units of
 w=2 (ring and segment fill) and about 1,240 of w=1.4 (fill of the trim rows).
 They only load VSS with junction capacitance.
 
-## Floorplan
+## 2. Floorplan
 
 Rows of pitch 3.5 um, all in one orientation, on both sides of a central
 channel (x = 0, 24.4 um wide) that holds the 16 S lines in order S0..S15, the
@@ -79,7 +80,7 @@ From the channel outwards each row has four columns:
   (TM0..TM74, TR0..TR6, RND0..RND15) on metal 4 at the left and right edges,
   one line a switch row. VSS on the two metal-5 edge bars.
 
-## Metal
+## 3. Metal
 
 | layer | use |
 |---|---|
@@ -89,7 +90,7 @@ From the channel outwards each row has four columns:
 | metal 4 | VBN centre line (y = 0), trim control lines, the VBC and VDD joins at the top, the S15 bridge |
 | metal 5 | VSS straps (2.5 um, every other row) and the two edge bars (4 um) |
 
-## VBN: Kelvin line from the ground centroid
+## 4. VBN: Kelvin line from the ground centroid
 
 VBN enters at the top edge and runs down the channel on metal 3 to the
 array's centre line (y = 0), the centroid of the main sources and of their
@@ -99,7 +100,7 @@ gate lines, so every gate sees the bias as it is at the centroid, and the
 ground drop between the centroid and a segment is common to all cells placed
 symmetrically about it.
 
-## Ground drop at 2 mA
+## 5. Ground drop at 2 mA
 
 Sheet resistances from the kit's extraction rules (sky130A.tech): metal 1
 and 2: 125 mohm/sq, metal 3 and 4: 47 mohm/sq, metal 5: 29 mohm/sq; vias a
@@ -134,7 +135,7 @@ at most. The taller trim band of this cut moved none of these figures.
 Extraction is capacitance only: the sign-off does not see this drop; these
 figures are by hand from the drawn metal.
 
-## Figures
+## 6. Figures
 
 Runs of 2026-12-20: `signoff run signoff/bcd_msb_array.toml` (drc, lvs,
 pex, the caps bench at tt, ss_cold and ff_hot, the planted fault), and
@@ -173,7 +174,7 @@ schematic already: the drawing cannot bring it under 200 fF.
 The gate area is 24 % of the drawn area: the trim band's partly filled rows
 (one level a row, filled with dummies) and the metal channel take the rest.
 
-## Limits of this cut
+## 7. Limits of this cut
 
 - The trims lie in a band below the main array, each in contiguous rows
   beside its S line, not in the rows of their cells; the reference trim is
