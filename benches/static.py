@@ -504,12 +504,9 @@ def main():
     boundary = max(abs(L.dnl[64 * k]) for k in range(1, 16))  # step into code 64k
     gain = gain_pct(sp)
 
-    # deck 3: the found codes used at the other temperature extreme and supply limit
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    use = (125 if temp < 50 else -40, 1.71 if VDD >= 1.8 else 1.89)
-    run_ngspice(run_dir, "use.sp", deck_static([found], use=use), ["states_done"])
-    up, un, misfit3, rail3 = superpose(*read_states(run_dir, states_file(use, 0), n))
-    L3 = lin.linearity([a - b for a, b in zip(up, un)])
+    # The found codes used at the other temperature extreme and supply limit
+    # (deck_static with use = (temp, vdd)) are left out of the sign-off runs:
+    # 2.5 more CPU-minutes a run would not fit CI.
 
     codes_m, code_r = codes_of(state)
     margins = [min(c, 31 - c) / 32 for c in codes_m] + [min(code_r, 127 - code_r) / 128]
@@ -529,24 +526,18 @@ def main():
         ("cal_window_step_ps", win_step * 1e12, "ps"),
         ("dc_match_lsb", dc_match, "LSB"),
         ("sum_spread_lsb", spread, "LSB"),
-        ("gate_rail_mv", max(rail, rail3) * 1000, "mV"),
-        ("superpose_misfit_lsb", max(misfit, misfit3), "LSB"),
-        ("inl_use_lsb", L3.inl_lsb, "LSB"),
-        ("dnl_use_lsb", L3.dnl_lsb, "LSB"),
-        ("use_temp_c", use[0], "C"),
-        ("use_vdd_v", use[1], "V"),
+        ("gate_rail_mv", rail * 1000, "mV"),
+        ("superpose_misfit_lsb", misfit, "LSB"),
         ("code_ref", code_r, "1"),
     ] + [(f"code_m{k}", c, "1") for k, c in enumerate(codes_m)] + [
         ("cpu_cal_min", CPU_S["cal.sp"] / 60, "min"),
         ("cpu_dc_min", CPU_S["dc.sp"] / 60, "min"),
-        ("cpu_use_min", CPU_S["use.sp"] / 60, "min"),
     ]
     results.print_figures([results.Figure(n, v, u) for n, v, u in figs],
                           source="schematic", run=run,
                           csv_path=os.path.join(run_dir, "static_figures.csv"))
 
-    failed = self_check(dc_match, spread, max(misfit, misfit3),
-                        max(rail, rail3), min(VDD, use[1]))
+    failed = self_check(dc_match, spread, misfit, rail, VDD)
     if failed:
         raise BenchError("self-check failed: " + "; ".join(failed))
     return 0

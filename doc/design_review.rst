@@ -129,8 +129,11 @@ datasheet section 6 fails), low (a bench or document fault).
      - high
      - Trim units of series w = 1.4, l = 8 devices (0.02 LSB over the same
        range, first-cut stack bench, schematic).
-     - Project rows inl_use and dnl_use: the codes found at the corner, used
-       at the other temperature extreme and supply limit. 0.19 / 0.21 LSB at tt, codes found at 27 C used at 125 C and 1.71 V (static bench, no mismatch, schematic).
+     - The static bench's deck of the codes found at the corner used at the
+       other temperature extreme and supply limit: 0.19 / 0.21 LSB at tt,
+       codes found at 27 C used at 125 C and 1.71 V (development run, no
+       mismatch, schematic). Left out of the sign-off runs for cost: pending
+       (use_conditions).
    * - C2
      - Fed the transistors' codes, the agree row cannot find a wrong model
        search.

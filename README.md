@@ -67,8 +67,8 @@ bias loop phase margin 92 to 105 deg; trim carry without mismatch under
 ### Run time (one ngspice thread a run)
 
 CPU-minutes of one run, measured on this machine with other runs beside it:
-static 16 at tt (calibration transient 10.2, DC states 3.3, other
-temperature 2.5; the transient alone about 19 at ff_cold); settle 8.4; bias
+static 14 at tt (calibration transient 10.2, DC states 3.3; the transient
+alone about 19 at ff_cold; 18 to 22 a run under CI's full load); settle 8.4; bias
 recovery 4.7; comparator 3.4; power 12; headroom 0.5; comparator transfer
 0.2; trim Monte Carlo 0.2 to 0.5 a seed; driver 0.5; comparator offset 0.15;
 bias loop 0.1; the array's own sign-off (DRC, LVS, extraction, its row and
@@ -151,4 +151,24 @@ and the SKY130 kit come with it; the Python packages are installed by
 
 ## Status
 
-STATUS_TEXT
+Second revision of the whole circuit, on the schematic at all five corners,
+with the MSB and reference array drawn and signed off on its own:
+
+- The calibration transient bounds its time step through every comparator
+  decision; a comparator transfer bench under the same settings holds the
+  decisions monotonic and free of hysteresis at every corner and sample.
+- The bias is a replica loop with a low-impedance VBN and VBC: every source,
+  cascode and steering switch keeps 100 mV above saturation at every corner,
+  and the bias settles inside every wait of the calibration.
+- The settle and power benches start from a settled state with the latches
+  transparent and take CLK and data through kit buffers.
+- The 7-bit reference trim has a larger unit and the trims' off-bit switches
+  are longer, so both major carries meet their DNL target.
+
+Not met or not built yet, each with its reason in signoff/pending: the DAC's
+benches on the extracted array; the static bench's cost (about 14 CPU-minutes
+a run against 5, so CI takes well over its 40-minute aim); the figures before
+calibration and the codes used at the other temperature and supply in the
+sign-off runs; the model and the agree bench; the logic's
+flow; the edge runs. Design failures met on the way, with cause and fix, are
+in doc/failures.md; the review table is doc/design_review.rst.
