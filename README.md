@@ -41,7 +41,26 @@ cells/blucaldac.spice.
 Figures are from simulations of the schematic unless a row says "extracted
 layout"; none is from the model (not built). Each names its run.
 
-RESULTS_TABLE
+Sign-off run of this revision: `bash .ci/run` on a clean clone of commit
+58e5ada with an empty HOME, all five corners, 6 fixed mismatch seeds a corner
+(the run's static_figures.csv of each sample; schematic). Worst of the six
+samples:
+
+| row (limit) | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| INL after calibration, LSB (<= 1.0) | 0.379 | 0.306 | 0.356 | 0.569 | 0.357 |
+| DNL after calibration, LSB (<= 0.75) | 0.262 | 0.292 | 0.272 | 0.208 | 0.202 |
+| calibration time, us (<= 20) | 14.43 | 14.43 | 14.43 | 14.43 | 14.43 |
+| gain error, % (-2..2) | -0.37..0.37 | -0.47..0.35 | -0.33..0.10 | -0.16..0.20 | -0.23..0.16 |
+| smallest trim-code margin (1/8 = 0.125 needed) | 0.41 | 0.43 | 0.40 | 0.40 | 0.43 |
+
+Every calibration decision of every run lay on one threshold (cal_trip_overlap
+0 to 2.8 uV, row 10 uV). That run also took the codes found at each corner to
+the other temperature extreme and supply limit (worst INL 0.571, DNL 0.376 LSB
+at ff_hot); at ff_hot sample 6 that deck's own self-check missed (0.198 LSB
+against 0.02), so the deck is out of the sign-off runs since (pending
+use_conditions) and the ff_hot figures above come from that run's
+calibration and code decks, which passed their self-checks.
 
 ### Development runs of this revision (schematic, one run each)
 
