@@ -85,7 +85,10 @@ bias loop phase margin 92 to 105 deg; trim carry without mismatch under
 
 ### Run time (one ngspice thread a run)
 
-CPU-minutes of one run, measured on this machine with other runs beside it:
+The sign-off run above (CI's script on a clean clone, 8 cores) took 108
+minutes, 105 of them in the DAC's sign-off; the other-temperature deck has
+left the static runs since, about 11 minutes less. CPU-minutes of one run,
+measured on this machine with other runs beside it:
 static 14 at tt (calibration transient 10.2, DC states 3.3; the transient
 alone about 19 at ff_cold; 18 to 22 a run under CI's full load); settle 8.4; bias
 recovery 4.7; comparator 3.4; power 12; headroom 0.5; comparator transfer
