@@ -2,9 +2,10 @@
 # ----------------------------------------------------------------------------
 # make_decks.py: writes the generated transistor decks
 # ----------------------------------------------------------------------------
-"""Writes benches/settle.sp, power.sp, headroom.sp and bias_recovery.sp.
-Their long source lists (21 data bits through kit buffers, 121 control lines,
-a sine of 210 samples, 220 device margins) come from here. Run from anywhere:
+"""Writes benches/settle.sp, power.sp and bias_recovery.sp, and the headroom
+deck for benches/headroom.py. Their long source lists (21 data bits through
+kit buffers, 121 control lines, a sine of 210 samples, 220 device margins)
+come from here. Run from anywhere:
     python3 benches/make_decks.py
 """
 import math
@@ -256,37 +257,43 @@ def power_deck():
 
 # ---------------------------------------------------------------- headroom
 
-def headroom_classes():
-    """Instance paths of each class whose margin the headroom bench prints;
-    the steering switches are the on ones at code 1023 (cells 0..14, 16..21)."""
-    src = [f"xdut.xmsb.xc{k}.xa{s}" for k in range(16) for s in range(4)]
+def headroom_classes(msb_sources, msb_cascodes):
+    """Instance paths of each class whose margin the headroom bench prints,
+    with the array's unit sources and cascodes given by the caller (their
+    names differ between the schematic and the extraction); the steering
+    switches are the on ones at code 1023 (cells 0..14, 16..21)."""
+    src = list(msb_sources)
     src += [f"xdut.xlsb.xu{c}_{i}" for c, n in LSB_UNITS.items() for i in range(n)]
-    cas = [f"xdut.xmsb.xc{k}.xk{s}" for k in range(16) for s in range(4)]
+    cas = list(msb_cascodes)
     cas += [f"xdut.xlsb.xk{c}" for c in LSB_UNITS]
     sw = [f"xdut.xd{k}.xmsp" for k in range(23) if EN_NORM[k]]
     return {"source": src, "cascode": cas, "switch": sw}
 
 
 def margin_lines(name, devices):
-    """Control lines: the smallest vds - vdsat of the devices and the count of
-    devices read (a parameter that cannot be read leaves v at 1e9)."""
+    """Control lines: the smallest |vds| - vdsat of the devices and the count
+    of devices read (a parameter that cannot be read leaves v at 1e9). |vds|:
+    an extracted device may have its drain and source exchanged."""
     out = [f"let m_{name} = 1e9", f"let n_{name} = 0"]
     for dev in devices:
         out += ["let v = 1e9",
-                f"let v = @m.{dev}.{DEV}[vds] - @m.{dev}.{DEV}[vdsat]",
+                f"let v = abs(@m.{dev}.{DEV}[vds]) - @m.{dev}.{DEV}[vdsat]",
                 "if v < 1e8", f"  let n_{name} = n_{name} + 1", "end",
                 f"if v < m_{name}", f"  let m_{name} = v", "end"]
     return out
 
 
-def headroom_deck():
-    d = dut("* headroom.sp: margins above saturation at full scale",
+def headroom_deck(msb_sources, msb_cascodes, head):
+    """The headroom deck; head: the lines that include the models and the
+    blocks' netlists."""
+    d = dut("* headroom deck: margins above saturation at full scale",
             "* Code 1023 through the corner's loads (the outputs at their lowest),\n"
             "* trims at mid code, CLK held high (latches transparent). Each class\n"
-            "* prints its smallest margin vds - vdsat (the device's own vdsat), mV.")
+            "* prints its smallest margin |vds| - vdsat (the device's own vdsat), mV.")
+    d = d[:5] + head + d[6:]
     d += ["VCLK CLK 0 {vdd}", "VCLKC CLKC 0 {vdd}"] + idle_controls()
     d += [f"V{n} {n} 0 {{vdd}}" for n in DATA]
-    cls = headroom_classes()
+    cls = headroom_classes(msb_sources, msb_cascodes)
     total = sum(len(v) for v in cls.values())
     d += [".control", "set num_threads=1", "op", "let vdd_v = v(vdda)"]
     for name, devs in cls.items():
@@ -305,12 +312,12 @@ def headroom_deck():
           "end",
           "let hr_gate_rail_mv = g_rail * 1000",
           "let hr_outp_v = v(outp)",
-          "let hr_x_v = v(xdut.xmsb.xc0.x0)",
           "let hr_iref_headroom_v = vdd_v - v(iref)",
+          f"let hr_devices = {total}",
           '  echo "hr_gate_rail_mv = $&hr_gate_rail_mv"',
           '  echo "hr_outp_v = $&hr_outp_v"',
-          '  echo "hr_x_v = $&hr_x_v"',
           '  echo "hr_iref_headroom_v = $&hr_iref_headroom_v"',
+          '  echo "hr_devices = $&hr_devices"',
           ".endc", ".end"]
     return "\n".join(d) + "\n"
 
@@ -436,6 +443,6 @@ def recovery_deck():
 
 if __name__ == "__main__":
     for name, make in (("settle.sp", settle_deck), ("power.sp", power_deck),
-                       ("headroom.sp", headroom_deck), ("bias_recovery.sp", recovery_deck)):
+                       ("bias_recovery.sp", recovery_deck)):
         with open(os.path.join(HERE, name), "w") as f:
             f.write(make())

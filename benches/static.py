@@ -19,6 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from blucaldac import linearity as lin  # noqa: E402
+from blucaldac import netlist  # noqa: E402
 from blucaldac import results  # noqa: E402
 
 # bench conditions (specification, conventions)
@@ -451,6 +452,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     seed = os.environ.get("SIGNOFF_SEED", "")
     run = f"static {corner}, " + (f"mismatch seed {seed}" if seed else "no mismatch")
+    source = netlist.source_of(os.environ["SIGNOFF_NETLIST"])
     with open(os.path.join(ROOT, "benches", "cal_logic.inc")) as f:
         logic = f.read().replace("$ROOT", ROOT)
 
@@ -492,7 +494,7 @@ def main():
     sp, sn, sr = read_states(run_dir, states_file(None, 0), n)
     i_outp, i_outn, misfit, rail = superpose(sp, sn, sr)
     results.write_table(os.path.join(run_dir, "static_table.txt"), list(range(1024)),
-                        i_outp, i_outn, source="schematic", run=run)
+                        i_outp, i_outn, source=source, run=run)
 
     s512 = 2 * N_BITS + 2 + CHECK_CODES.index(512)   # deck 2's own state of code 512
     dc_match = max(abs(sp[s512] - f1["ip512"]), abs(sn[s512] - f1["in512"])) / LSB
@@ -534,7 +536,7 @@ def main():
         ("cpu_dc_min", CPU_S["dc.sp"] / 60, "min"),
     ]
     results.print_figures([results.Figure(n, v, u) for n, v, u in figs],
-                          source="schematic", run=run,
+                          source=source, run=run,
                           csv_path=os.path.join(run_dir, "static_figures.csv"))
 
     failed = self_check(dc_match, spread, misfit, rail, VDD)
@@ -546,6 +548,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, results.ResultFileError, KeyError) as e:
+    except (BenchError, results.ResultFileError, netlist.NetlistError, KeyError) as e:
         print(f"static bench failed: {e}", file=sys.stderr)
         sys.exit(1)

@@ -10,7 +10,7 @@ with the file and line. A truncated or garbled file is never a result.
 Static table (written by write_table, read by read_table):
 
     # blucaldac static table
-    # source: schematic                 model | schematic | extracted layout
+    # source: schematic                 model | schematic | schematic, extracted array | extracted layout
     # run: <free text>
     # columns: code i_outp_a i_outn_a
     0 <I(OUTP)> <I(OUTN)>               1024 lines, codes 0..1023 in order, A
@@ -30,7 +30,7 @@ import numpy as np
 
 from . import NCODES
 
-SOURCES = ("model", "schematic", "extracted layout")
+SOURCES = ("model", "schematic", "schematic, extracted array", "extracted layout")
 TABLE_MAGIC = "# blucaldac static table"
 TABLE_COLUMNS = "# columns: code i_outp_a i_outn_a"
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?\Z")
@@ -76,7 +76,7 @@ def _number(path, lineno, token, what):
 @dataclass(frozen=True)
 class StaticTable:
     path: str
-    source: str              # model | schematic | extracted layout
+    source: str              # one of SOURCES
     run: str
     codes: np.ndarray        # 0..1023
     i_outp: np.ndarray       # A

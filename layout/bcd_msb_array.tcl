@@ -709,5 +709,9 @@ ext2spice -o ${TOP}_flat.spice
 # the netlist under the block's own name
 set f [open ${TOP}_flat.spice]; set text [read $f]; close $f
 regsub -all -- "${TOP}_flat" $text $TOP text
+# Each merged device carries its multiplicity as the kit's mult too: the kit
+# scales a device's mismatch by 1/sqrt(l w mult), and m alone would give a
+# merged group the mismatch of one finger.
+regsub -all -line -- { M=([0-9.]+)$} $text { M=\1 mult=\1} text
 set f [open $TOP.spice w]; puts -nonewline $f $text; close $f
 quit -noprompt

@@ -159,9 +159,9 @@ and the SKY130 kit come with it; the Python packages are installed by
 - layout/: the drawn MSB and reference array (Magic Tcl, its Makefile, a deck
   of its node capacitances, layout notes).
 - benches/: the benches (plain decks and command benches) and their scripts;
-  benches/make_decks.py writes settle.sp, power.sp, headroom.sp and
-  bias_recovery.sp, benches/gen_cal_logic.py writes cal_logic.inc (the
-  d_cosim hookup).
+  benches/make_decks.py writes settle.sp, power.sp and bias_recovery.sp,
+  and the headroom deck that benches/headroom.py runs; benches/gen_cal_logic.py
+  writes cal_logic.inc (the d_cosim hookup).
 - blucaldac/: Python product code: INL and DNL, SFDR, strict readers of the
   benches' result files.
 - tests/: pytest; tests/cases/ holds inputs written by tests/cases/make_cases.py;

@@ -218,6 +218,14 @@ their cells, a ring of dummy units, VBN taken by a Kelvin line from the
 array's ground centroid, and the S nets brought out to one edge in order.
 Its area, its ground drop and a picture are in the README.
 
+The DAC's benches simulate the array from its extraction: Magic's flat
+netlist with capacitance to substrate and between wires, parallel fingers
+merged into one device whose multiplicity is given both as m and as the kit's
+mult (the kit scales a device's threshold mismatch by 1/sqrt(l w mult)). The
+other blocks are simulated from their schematics. The extractor names the
+devices itself, so the headroom bench finds the array's unit sources and
+cascodes by their terminals and size.
+
 ## 10. Verification
 
 Benches are in benches/ and run through the sign-off (signoff/blucaldac.toml);

@@ -307,3 +307,13 @@ name the run that made them; all are schematic simulations unless stated.
   against those of a run of the lost version (calibration, DC and other-
   temperature decks identical at tt), and its figures at tt equal that run's.
   Work is committed as it lands.
+
+## Merged devices of the extraction lost their mismatch scaling (layout)
+- Seen: the array's C-only extraction, once included in the DAC's benches,
+  carried each merged group of fingers as one device with M=n and the kit's
+  mult parameter at its default of 1 (first bench runs on the extraction).
+- Cause: the kit draws a device's threshold mismatch as sigma/sqrt(l w mult);
+  ngspice's m multiplies the current but not the mismatch, so every merged
+  segment would have drawn the mismatch of a single finger, sqrt(n) too wide
+  (sqrt(15) for an MSB segment). The schematic gives both mult and m.
+- Fix: the layout script writes mult=n beside every M=n of the extraction.
