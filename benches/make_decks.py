@@ -410,8 +410,10 @@ def recovery_deck():
         d.append(pwl(n, n, pts, T_CTRL))
     d += SENS_SOURCES
     d.append(wrap(".save", ["v(OUTP)", "v(OUTN)", "v(VDDA)", "v(xdut.vbn)", "v(xdut.vbc)"]))
-    d += ["* tolerances far below the 1 uV that 0.01 LSB is on VBN",
-          ".option klu reltol=1e-6 abstol=1e-14 vntol=1e-9",
+    d += ["* tolerances far below the 1 uV that 0.01 LSB is on VBN; abstol at its",
+          "* default: at 1e-14 the control sources' currents through the extracted",
+          "* array's wiring capacitance did not converge (time step too small)",
+          ".option klu reltol=1e-6 abstol=1e-12 vntol=1e-9",
           ".control",
           "set num_threads=1",
           "op"]

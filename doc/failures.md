@@ -317,3 +317,18 @@ name the run that made them; all are schematic simulations unless stated.
   segment would have drawn the mismatch of a single finger, sqrt(n) too wide
   (sqrt(15) for an MSB segment). The schematic gives both mult and m.
 - Fix: the layout script writes mult=n beside every M=n of the extraction.
+
+## Bias recovery transient stopped on the extracted array (benches)
+- Seen: the bias recovery bench, with the array from its extraction, stopped
+  at 3.6 us with "timestep too small" on the branch of a rounding-unit
+  control source (tt); on the schematic it ran. Dropping the extraction's
+  zero-valued capacitors moved the stop to 3.4 us.
+- Cause: the bench's absolute current tolerance of 1e-14 A; the control
+  lines now carry the wiring capacitance to the array's nets, and their
+  sources' currents at each 100 ps control edge could not be converged to
+  10 fA.
+- Fix: abstol at its default, 1e-12 A (0.01 LSB is 20 nA); reltol 1e-6 and
+  vntol 1 nV stay. The schematic gave the same figures with either abstol
+  (worst wait 0.00071 LSB, tt). On the extraction the worst wait is 0.0105 LSB
+  (tt, the first reference-trim change), against 0.05: the trim lines couple
+  to VBN and VBC through the drawn wiring.
