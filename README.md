@@ -38,10 +38,33 @@ cells/blucaldac.spice.
 
 ## Results
 
-Figures are from simulations of the schematic unless a row says "extracted
-layout"; none is from the model (not built). Each names its run.
+Since this revision the DAC's benches simulate the MSB and reference array
+from its extraction (Magic, wiring capacitance) and the other blocks from
+their schematics: figures of such runs say "extracted array". Figures from
+earlier runs are schematic throughout; none is from the model (not built).
+Each names its run.
 
-Sign-off run of this revision: `bash .ci/run` on a clean clone of commit
+### Development runs on the extracted array (one run each)
+
+| bench | figure | tt | ss_hot | run |
+|---|---|---|---|---|
+| static | INL / DNL after calibration, LSB, mismatch samples 1 and 2 | 0.233, 0.325 / 0.201, 0.238 | | signoff sim static --samples 2 |
+| static | gain error, %; calibration time, us | -0.10, +0.35; 14.43 | | same run |
+| settle | settling, ns (row: 6) | 2.63 | 3.30 | signoff sim settle |
+| headroom | source / cascode / switch margin, mV (rows: 100) | 281 / 294 / 383 | 246 / 134 / 267 | signoff sim headroom |
+| bias_loop | phase margin, deg (row: 60) | 97.7 | | signoff sim bias_loop |
+| bias_recovery | worst wait, LSB (row: 0.05) | 0.0105 | | signoff sim bias_recovery |
+| power | mW (row: 9, tt) | 4.95 | | signoff sim power |
+
+The figures match the schematic's within a few per cent except the bias
+recovery: the drawn trim lines couple to VBN and VBC, and the first
+reference-trim change leaves 0.0105 LSB at the end of its wait against
+0.0007 on the schematic (doc/failures.md). The whole sign-off run on the
+extracted array is CI's run of this revision.
+
+### Sign-off run of the revision before (schematic)
+
+`bash .ci/run` on a clean clone of commit
 58e5ada with an empty HOME, all five corners, 6 fixed mismatch seeds a corner
 (the run's static_figures.csv of each sample; schematic). Worst of the six
 samples:
@@ -62,7 +85,7 @@ against 0.02), so the deck is out of the sign-off runs since (pending
 use_conditions) and the ff_hot figures above come from that run's
 calibration and code decks, which passed their self-checks.
 
-### Development runs of this revision (schematic, one run each)
+### Development runs of the revision before (schematic, one run each)
 
 | bench | figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | run |
 |---|---|---|---|---|---|---|---|
@@ -173,8 +196,9 @@ and the SKY130 kit come with it; the Python packages are installed by
 
 ## Status
 
-Second revision of the whole circuit, on the schematic at all five corners,
-with the MSB and reference array drawn and signed off on its own:
+Second revision of the whole circuit at all five corners, with the MSB and
+reference array drawn, signed off on its own and simulated from its
+extraction in the DAC's benches:
 
 - The calibration transient bounds its time step through every comparator
   decision; a comparator transfer bench under the same settings holds the
@@ -187,8 +211,9 @@ with the MSB and reference array drawn and signed off on its own:
 - The 7-bit reference trim has a larger unit and the trims' off-bit switches
   are longer, so both major carries meet their DNL target.
 
-Not met or not built yet, each with its reason in signoff/pending: the DAC's
-benches on the extracted array; the static bench's cost (about 14 CPU-minutes
+The DAC's benches simulate the drawn array from its extraction.
+
+Not met or not built yet, each with its reason in signoff/pending: the static bench's cost (about 14 CPU-minutes
 a run against 5, so CI takes well over its 40-minute aim); the figures before
 calibration and the codes used at the other temperature and supply in the
 sign-off runs; the model and the agree bench; the logic's
