@@ -274,6 +274,11 @@ def deck_static(trim_sets, use=None):
     gates = [f"v(xdut.xd{k}.{g})" for k in range(NCELL) for g in SWITCH_GATES]
     d.append(wrap(".save", ["v(IDX)"] + LOAD_PROBES["ip"] + LOAD_PROBES["in"] + gates))
     d.append(".control")
+    # Under HSPICE compatibility (ngbehavior=hsa, needed to read the models)
+    # ngspice's .dc solves each point from scratch, and the Newton attempt
+    # that opens each one never converges here (100 iterations a state):
+    # straight to gmin stepping, which starts from zero whatever came before.
+    d.append("option noopiter")
     if use is not None:
         d.append(f"option temp={use[0]}")
     for s, ts in enumerate(trim_sets):

@@ -332,3 +332,31 @@ name the run that made them; all are schematic simulations unless stated.
   (worst wait 0.00071 LSB, tt). On the extraction the worst wait is 0.0105 LSB
   (tt, the first reference-trim change), against 0.05: the trim lines couple
   to VBN and VBC through the drawn wiring.
+
+## Every DC state of the static bench solved from scratch (benches)
+- Seen: each of the 51 states of the static bench's DC deck fell back to gmin
+  stepping, some 350 Newton iterations a state (3.9 CPU-minutes at tt); a
+  ramped state index, rshunt and a buffered bias did not help.
+- Cause: under HSPICE compatibility (ngbehavior=hsa, which the models need
+  while they are read) ngspice's .dc runs its full operating-point solve at
+  every point, from the start guess and not from the point before; the
+  Newton attempt that opens that solve never converges on this circuit, so
+  every state paid 100 iterations for nothing before gmin stepping.
+- Fix: option noopiter in the DC decks: each state goes straight to gmin
+  stepping, which starts from zero either way; the currents of every state
+  are equal to the last printed digit (tt; ff_hot, mismatch sample 6) and the
+  deck takes 2.2 against 3.9 CPU-minutes at tt, 1.7 against 2.6 at ff_hot.
+
+## Continuation from one DC state to the next (benches)
+- Seen: with the compatibility read again without HSPICE mode before the
+  sweep, a state unchanged from the one before converges in about six
+  Newton iterations, but any change that touches an enabled MSB cell (one
+  data bit, the trim bits, the index in quarter steps, or the changing cells
+  parked, switched and enabled again) still fails within 100 to 400
+  iterations and falls back to gmin stepping: 40 of 51 states, and 117 of
+  151 points with the parked sub-steps (9.5 CPU-minutes).
+- Cause: not isolated. One enabled MSB cell with one trim bit on is enough
+  (without its trim DAC, or with a 4 um switch, the step converges); a
+  device gmin of 1e-11 lets one cell converge but not the array. The
+  comparator, held in reset, is not needed for it.
+- Fix: none kept; the DC decks stay on gmin stepping from zero.
