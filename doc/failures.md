@@ -343,9 +343,11 @@ name the run that made them; all are schematic simulations unless stated.
   Newton attempt that opens that solve never converges on this circuit, so
   every state paid 100 iterations for nothing before gmin stepping.
 - Fix: option noopiter in the DC decks: each state goes straight to gmin
-  stepping, which starts from zero either way; the currents of every state
-  are equal to the last printed digit (tt; ff_hot, mismatch sample 6) and the
-  deck takes 2.2 against 3.9 CPU-minutes at tt, 1.7 against 2.6 at ff_hot.
+  stepping, which starts from zero either way. The currents of every state
+  are unchanged to the last printed digit at every corner (tt and ff_hot
+  sample 6 with their found codes; ss_cold sample 6, ss_hot and ff_cold with
+  the trims at mid code), and the deck takes 2.2 against 3.9 CPU-minutes at
+  tt (1.7 against 2.6 at ff_hot, 2.1 to 3.1 against 3.1 to 4.4 elsewhere).
 
 ## Continuation from one DC state to the next (benches)
 - Seen: with the compatibility read again without HSPICE mode before the
@@ -360,3 +362,16 @@ name the run that made them; all are schematic simulations unless stated.
   device gmin of 1e-11 lets one cell converge but not the array. The
   comparator, held in reset, is not needed for it.
 - Fix: none kept; the DC decks stay on gmin stepping from zero.
+
+## Other-temperature deck missed a directly solved code (benches)
+- Seen: the found codes of ff_hot, mismatch sample 6, used at -40 C and
+  1.71 V: the construction missed code 960 by 0.198 LSB (its limit 0.02);
+  the deck took 17.9 CPU-minutes.
+- Cause: at that temperature and supply dynamic gmin stepping fails on most
+  states; the fallbacks (true gmin and source stepping, and five times
+  ngspice's transient operating point) leave some states off their DC
+  solution. I(OUTP) + I(OUTN), which is the same in every state to 0.001
+  LSB when all states are solved, is off by -0.10 LSB (B2 alone), -0.01 LSB
+  (T5, T8, T12, T13) and +0.19 LSB (code 960 directly): the miss is a bad
+  direct state, not the construction.
+- Fix: none yet; the deck stays out of the sign-off runs.
