@@ -375,3 +375,41 @@ name the run that made them; all are schematic simulations unless stated.
   (T5, T8, T12, T13) and +0.19 LSB (code 960 directly): the miss is a bad
   direct state, not the construction.
 - Fix: none yet; the deck stays out of the sign-off runs.
+
+## Calibration transient too costly (static bench, open)
+- Seen: deck 1 took 11.4 CPU-minutes at tt, 10.2 at ss_cold, 11.1 at ss_hot,
+  9.5 at ff_hot and 18.0 at ff_cold (no mismatch, schematic, other runs
+  beside it), against 5 for the whole static run. ngspice's rusage over its
+  first 3 us at tt: device evaluation 77 % of the analysis, KLU factor 9 %,
+  solve 3 %, truncation error 3 %, events and d_cosim the rest; parsing and
+  subcircuit expansion 14 s a run. At tt 12,900 time points (one in ten
+  rejected), 3.8 Newton iterations a point; at ff_cold 14,500 points, 6.4
+  iterations a point. 4,600 points lie in the 82 decision windows (56 each),
+  46 a CLKC cycle outside them, about 22 after each CLKC edge.
+- Cause: after each breakpoint ngspice restarts at first order with a tenth
+  of the gap to the next one and doubles from there, so each 0.2 ns gap of a
+  window takes four to five points; outside the windows the truncation error
+  at trtol 7 sets the step after each edge and rejects one point in ten.
+- Tried, one at a time (first 3 us at tt unless stated); none is kept:
+  - device bypass: evaluation 31 % less, deck 1 7.8 CPU-minutes at tt, but
+    reference code 65 for 66 and MSB codes 13 to 16 for 15 (INL 1.27 LSB),
+    34 uV of trip overlap, deck 2 off deck 1's code 512 by 10 LSB (full run,
+    tt): a bypassed device keeps its current while its voltages move within
+    the Newton tolerance, far coarser than a trim decision's tens of uV.
+  - method=gear: 44 % more time points (with bypass).
+  - xmu=0.3: 6 % more time points.
+  - tmax 25 ns: 3 % fewer points (with bypass); between the edges the step
+    sits at tmax for only about six points a cycle.
+  - trtol 100: 10 % fewer points than trtol 25, as many iterations (4.7 a
+    point), more CPU time.
+  - trtol 25: rejections one point in fifty; deck 1 8.7 (tt), 8.2 (ss_cold),
+    8.8 (ss_hot), 8.6 (ff_hot) and 15.3 (ff_cold) CPU-minutes with the same
+    trim codes, calibration time and INL/DNL at all five corners and the
+    windows' points unchanged (54 to 58); but the comparator transfer bench
+    at ss_hot, mismatch sample 1, decided -0.01 mV 0 going up and 1 coming
+    down (xfer_bad 1, 23.8 uV of hysteresis), where trtol 7 gives 0 and
+    0.001 uV (cause not isolated: the step outside the windows sets the
+    state each decision starts from).
+- Open: the windows are now the largest share (45 % of the points at trtol
+  25); a step bound inside them without a breakpoint's restart, and a trtol
+  between 7 and 25, are not tried.
