@@ -108,17 +108,18 @@ bias loop phase margin 92 to 105 deg; trim carry without mismatch under
 
 ### Run time (one ngspice thread a run)
 
-The sign-off run above (CI's script on a clean clone, 8 cores) took 108
-minutes, 105 of them in the DAC's sign-off; the other-temperature deck has
-left the static runs since, about 11 minutes less. CPU-minutes of one run,
-measured on this machine with other runs beside it:
-static 14 at tt (calibration transient 10.2, DC states 3.3; the transient
-alone about 19 at ff_cold; 18 to 22 a run under CI's full load); settle 8.4; bias
-recovery 4.7; comparator 3.4; power 12; headroom 0.5; comparator transfer
-0.2; trim Monte Carlo 0.2 to 0.5 a seed; driver 0.5; comparator offset 0.15;
-bias loop 0.1; the array's own sign-off (DRC, LVS, extraction, its row and
-fault) about 20. The static bench is over its 5-minute target (pending
-static_cost).
+CI's sign-off run of the revision before (schematic, clean clone, 8 cores)
+took 108 minutes with the other-temperature deck, which has left the static
+runs since; the landing run after it took 84 minutes. CPU-minutes of one run
+on the extracted array, measured on this machine with three or four runs
+beside it: static 13.8 at tt (calibration transient 10.7, DC states 3.1 with
+option noopiter, which took them from 3.9 to 2.2 CPU-minutes alone; the
+transient 15 to 19 at ff_cold); settle about 9.7 (wall time); power about 12;
+bias recovery about 5; comparator 3.4; headroom, comparator transfer, driver,
+comparator offset and bias loop under 0.5 each; trim Monte Carlo 0.2 to 0.5
+a seed; the array's own sign-off (DRC, LVS, extraction, its row and fault)
+about 20. The static bench is over its 5-minute target and CI over its
+40-minute aim (pending static_cost, with the attempts in doc/failures.md).
 
 ### Layout
 
