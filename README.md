@@ -46,15 +46,15 @@ Each names its run.
 
 ### Development runs on the extracted array (one run each)
 
-| bench | figure | tt | ss_hot | run |
-|---|---|---|---|---|
-| static | INL / DNL after calibration, LSB, mismatch samples 1 and 2 | 0.233, 0.325 / 0.201, 0.238 | | signoff sim static --samples 2 |
-| static | gain error, %; calibration time, us | -0.10, +0.35; 14.43 | | same run |
-| settle | settling, ns (row: 6) | 2.63 | 3.30 | signoff sim settle |
-| headroom | source / cascode / switch margin, mV (rows: 100) | 281 / 294 / 383 | 246 / 134 / 267 | signoff sim headroom |
-| bias_loop | phase margin, deg (row: 60) | 97.7 | | signoff sim bias_loop |
-| bias_recovery | worst wait, LSB (row: 0.05) | 0.0105 | | signoff sim bias_recovery |
-| power | mW (row: 9, tt) | 4.95 | | signoff sim power |
+| bench | figure | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|
+| static | INL / DNL after calibration, LSB, mismatch samples 1 and 2 | 0.233, 0.325 / 0.201, 0.238 | | 0.199, 0.183 / 0.110, 0.130 | signoff sim static --samples 2 |
+| static | gain error, %; calibration time, us | -0.10, +0.35; 14.43 | | +0.18, +0.06; 14.43 | same runs |
+| settle | settling, ns (row: 6) | 2.63 | 3.30 | | signoff sim settle |
+| headroom | source / cascode / switch margin, mV (rows: 100) | 281 / 294 / 383 | 246 / 134 / 267 | | signoff sim headroom |
+| bias_loop | phase margin, deg (row: 60) | 97.7 | | | signoff sim bias_loop |
+| bias_recovery | worst wait, LSB (row: 0.05) | 0.0105 | | | signoff sim bias_recovery |
+| power | mW (row: 9, tt) | 4.95 | | | signoff sim power |
 
 The figures match the schematic's within a few per cent except the bias
 recovery: the drawn trim lines couple to VBN and VBC, and the first
@@ -113,8 +113,10 @@ took 108 minutes with the other-temperature deck, which has left the static
 runs since; the landing run after it took 84 minutes. CPU-minutes of one run
 on the extracted array, measured on this machine with three or four runs
 beside it: static 13.8 at tt (calibration transient 10.7, DC states 3.1 with
-option noopiter, which took them from 3.9 to 2.2 CPU-minutes alone; the
-transient 15 to 19 at ff_cold); settle about 9.7 (wall time); power about 12;
+option noopiter, which took them from 3.9 to 2.2 CPU-minutes alone); 31 to 34
+at ff_cold (transient 17.8 to 20.8, DC states 12.8 to 13.0: there dynamic
+gmin stepping fails on 24 to 30 of the 51 states and true gmin stepping
+solves them); settle about 9.7 (wall time); power about 12;
 bias recovery about 5; comparator 3.4; headroom, comparator transfer, driver,
 comparator offset and bias loop under 0.5 each; trim Monte Carlo 0.2 to 0.5
 a seed; the array's own sign-off (DRC, LVS, extraction, its row and fault)
