@@ -44,6 +44,35 @@ their schematics: figures of such runs say "extracted array". Figures from
 earlier runs are schematic throughout; none is from the model (not built).
 Each names its run.
 
+### Sign-off run of this revision (extracted array)
+
+`bash .ci/run` on a clean clone of commit 4b57def with an empty HOME, all
+five corners, 6 fixed mismatch seeds a corner (each sample's
+static_figures.csv; schematic with the extracted array), 93 minutes. Worst of
+the six samples:
+
+| row (limit) | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| INL after calibration, LSB (<= 1.0) | 0.351 | 0.267 | 0.494 | 0.594 | 0.723 |
+| DNL after calibration, LSB (<= 0.75) | 0.298 | 0.295 | 0.230 | 0.220 | 0.282 |
+| calibration time, us (<= 20) | 14.43 | 14.43 | 14.43 | 14.43 | 14.43 |
+| gain error, % (-2..2) | -0.38..0.35 | -0.48..0.20 | -0.24..0.09 | -0.30..0.26 | -0.36..0.22 |
+| smallest trim-code margin (1/8 = 0.125 needed) | 0.41 | 0.43 | 0.40 | 0.40 | 0.43 |
+| decisions off one threshold, uV (project row: 10) | 9.89 | 10.66 | 0 | 0 | 0 |
+| settle, ns (<= 6) | 2.63 | 3.04 | 3.30 | 2.39 | 2.14 |
+| headroom source / cascode / switch, mV (>= 100) | 281 / 294 / 383 | 319 / 140 / 416 | 246 / 134 / 267 | 198 / 462 / 326 | 272 / 476 / 456 |
+| bias loop phase margin, deg (>= 60) | 97.7 | 103.0 | 96.1 | 92.5 | 98.1 |
+| bias recovery, worst wait, LSB (<= 0.05) | 0.0105 | 0.0097 | 0.0091 | 0.0113 | 0.0119 |
+| comparator decision, ns (<= 5) | 1.53 | 1.64 | 2.29 | 1.59 | 1.06 |
+
+Power 4.95 mW at tt (<= 9). The drawn array's own configuration: SIGNOFF
+PASS (DRC, LVS, extraction, its row, its planted fault). The run ended in
+SIGNOFF FAIL for one row only: the decisions' overlap at ss_cold sample 1,
+10.66 uV against the project's 10 uV (on the schematic it never passed
+2.8 uV); it stands in signoff/pending with its figure since, the cause not
+isolated (doc/failures.md). The stretch row inl_stretch (0.5 LSB) was missed
+at ff_cold sample 6 (0.723 LSB, best-fit 0.418) and at ff_hot (0.594).
+
 ### Development runs on the extracted array (one run each)
 
 | bench | figure | tt | ss_hot | ff_cold | run |
@@ -59,8 +88,7 @@ Each names its run.
 The figures match the schematic's within a few per cent except the bias
 recovery: the drawn trim lines couple to VBN and VBC, and the first
 reference-trim change leaves 0.0105 LSB at the end of its wait against
-0.0007 on the schematic (doc/failures.md). The whole sign-off run on the
-extracted array is CI's run of this revision.
+0.0007 on the schematic (doc/failures.md).
 
 ### Sign-off run of the revision before (schematic)
 
@@ -110,7 +138,8 @@ bias loop phase margin 92 to 105 deg; trim carry without mismatch under
 
 CI's sign-off run of the revision before (schematic, clean clone, 8 cores)
 took 108 minutes with the other-temperature deck, which has left the static
-runs since; the landing run after it took 84 minutes. CPU-minutes of one run
+runs since; the landing run after it took 84 minutes, and this revision's
+run on the extracted array 93. CPU-minutes of one run
 on the extracted array, measured on this machine with three or four runs
 beside it: static 13.8 at tt (calibration transient 10.7, DC states 3.1 with
 option noopiter, which took them from 3.9 to 2.2 CPU-minutes alone); 31 to 34

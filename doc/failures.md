@@ -413,3 +413,17 @@ name the run that made them; all are schematic simulations unless stated.
 - Open: the windows are now the largest share (45 % of the points at trtol
   25); a step bound inside them without a breakpoint's restart, and a trtol
   between 7 and 25, are not tried.
+
+## Calibration decisions apart by 10.7 uV on the extracted array (static bench, open)
+- Seen: in the first sign-off run with the array from its extraction (CI's
+  script on a clean clone of commit 4b57def), the project row on the
+  decisions' overlap read 10.66 uV at ss_cold, mismatch sample 1, against
+  10 uV, and 9.89 uV at tt; the reference search's last decision took
+  1065.1 uV as 1 while MSB cell 3's search took 1075.8 uV as 0. On the
+  schematic the worst over every corner and sample was 2.8 uV.
+- Cause: not isolated. The drawn trim lines couple to VBN and VBC: after a
+  reference-trim change the bias recovery bench leaves 0.0105 LSB (8 uV at
+  the output) at the end of its wait on the extraction, 0.0007 LSB on the
+  schematic, so the output may still move through the decisions that follow.
+- Fix: none yet; the row stands in the pending list with its figure. The
+  trim codes found, inl and dnl are met in every sample of that run.
