@@ -117,7 +117,7 @@ calibration and code decks, which passed their self-checks.
 
 | bench | figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | run |
 |---|---|---|---|---|---|---|---|
-| settle | settling, ns (row: 6) | 2.63 | 3.03 | 3.30 | 2.38 | 2.12 | signoff sim settle, lead folders |
+| settle | settling, ns (row: 6) | 2.63 | 3.03 | 3.30 | 2.38 | 2.12 | signoff sim settle |
 | headroom | source / cascode / switch margin, mV (rows: 100) | 281 / 294 / 383 | 319 / 140 / 416 | 246 / 134 / 267 | 198 / 462 / 326 | 272 / 476 / 456 | signoff sim headroom |
 | bias_loop | phase margin, deg (row: 60) | 99 | 105 | 98 | 94 | 100 | signoff sim bias_loop |
 | bias_recovery | worst wait, LSB (row: 0.05) | 0.0007 | 0.0008 | 0.0012 | 0.0006 | 0.00003 | signoff sim bias_recovery |
