@@ -53,7 +53,7 @@ datasheet section 6 fails), low (a bench or document fault).
        swap, 16 before DONE; dump switches keep parked cells in saturation.
      - Bias recovery bench (project rows); the first reference decision after
        1 and after 16 cycles and the supply-ramp run are pending
-       (edge_first_decision, edge_reset_ramp). Every wait of the calibration ends within 0.0013 LSB of the settled bias at all five corners (bias recovery bench, schematic).
+       (edge_first_decision, edge_reset_ramp). Every wait of the calibration ends within 0.0013 LSB of the settled bias at all five corners on the schematic, and within 0.0119 LSB with the extracted array (bias recovery bench, sign-off run of commit 4b57def).
    * - DR5
      - An NMOS StrongARM strobed by CLKC decides on the rising edge, where
        the logic samples: every decision one bit late.
@@ -96,7 +96,7 @@ datasheet section 6 fails), low (a bench or document fault).
      - medium
      - Own output capacitance <= 0.73 pF per side; settle target 4.5 ns at
        ss_hot.
-     - Settle row at every corner. 2.1 to 3.3 ns at the five corners (settle bench, schematic without the drawn wiring; pending drawn_array_benches).
+     - Settle row at every corner. 2.1 to 3.3 ns at the five corners (settle bench, schematic with the extracted array, sign-off run of commit 4b57def).
    * - DR11
      - The comparator's kickback in use lands at 10 MHz beside the 9.8 MHz
        tone.
