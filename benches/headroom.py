@@ -8,7 +8,6 @@ the deck fails or the array's devices cannot be found.
 """
 import os
 import re
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -17,15 +16,18 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, ROOT)
 
 import make_decks  # noqa: E402
-from blucaldac import netlist  # noqa: E402
+import static  # noqa: E402
+from blucaldac import netlist, results  # noqa: E402
 
 N_MSB_SOURCES = 64          # 16 cells of 4 unit-source groups (datasheet section 4.2)
 SOURCE_WL = ("2", "8")      # unit source w, l (um); the trims' w=1.4 are apart
 CASCODE_WL = ("2", "0.5")   # unit cascode w, l (um)
+FIGURES = {"hr_source_mv": "mV", "hr_cascode_mv": "mV", "hr_switch_mv": "mV",
+           "hr_gate_rail_mv": "mV", "hr_outp_v": "V", "hr_iref_headroom_v": "V",
+           "hr_devices": "1"}
 
 
-class BenchError(RuntimeError):
-    pass
+BenchError = static.BenchError
 
 
 def array_devices(block):
@@ -60,29 +62,14 @@ def main():
     if len(src) != N_MSB_SOURCES or len(cas) != N_MSB_SOURCES:
         raise BenchError(f"found {len(src)} unit sources and {len(cas)} cascodes in the"
                          f" array, not {N_MSB_SOURCES} each")
-    head = [f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {path}",
-            f".include {ROOT}/cells/blucaldac.spice"]
+    head = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {path}"]
     with open(os.path.join(run_dir, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ngbehavior=hsa\n")
-    deck = os.path.join(run_dir, "headroom.sp")
-    with open(deck, "w") as f:
-        f.write(make_decks.headroom_deck(src, cas, head))
-    out = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=run_dir,
-                         capture_output=True, text=True)
-    with open(os.path.join(run_dir, "headroom.log"), "w") as f:
-        f.write(out.stdout + out.stderr)
-    errors = [ln for ln in (out.stdout + out.stderr).splitlines()
-              if re.search(r"\berror\b", ln, re.I)]
-    if out.returncode != 0 or errors:
-        raise BenchError(f"ngspice exit {out.returncode}; " + "; ".join(errors[:5]))
-    figs = [ln.strip() for ln in out.stdout.splitlines()
-            if re.match(r"^\s*hr_[a-z_]+ = ", ln)]
-    if not any(f.startswith("hr_source_mv") for f in figs):
-        raise BenchError("no margins printed (see headroom.log)")
-    print(f"# source: {netlist.source_of(path)}; run: headroom"
-          f" {os.environ.get('SIGNOFF_CORNER', '?')}")
-    print("\n".join(figs))
+    text = make_decks.headroom_deck(src, cas, head).replace("$ROOT", ROOT)
+    figs = static.run_ngspice(run_dir, "headroom.sp", text, FIGURES)
+    results.print_figures([results.Figure(n, figs[n], u) for n, u in FIGURES.items()],
+                          source=netlist.source_of(path),
+                          run=f"headroom {os.environ.get('SIGNOFF_CORNER', '?')}")
     return 0
 
 
