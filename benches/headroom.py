@@ -19,7 +19,7 @@ import make_decks  # noqa: E402
 import static  # noqa: E402
 from blucaldac import netlist, results  # noqa: E402
 
-N_MSB_SOURCES = 64          # 16 cells of 4 unit-source groups (datasheet section 4.2)
+N_MSB_SOURCES = 64          # 16 cells of 4 unit-source groups (datasheet section 4.1)
 SOURCE_WL = ("2", "8")      # unit source w, l (um); the trims' w=1.4 are apart
 CASCODE_WL = ("2", "0.5")   # unit cascode w, l (um)
 FIGURES = {"hr_source_mv": "mV", "hr_cascode_mv": "mV", "hr_switch_mv": "mV",

@@ -421,7 +421,13 @@ name the run that made them; all are schematic simulations unless stated.
   10 uV, and 9.89 uV at tt; the reference search's last decision took
   1065.1 uV as 1 while MSB cell 3's search took 1075.8 uV as 0. On the
   schematic the worst over every corner and sample was 2.8 uV.
-- Cause: not isolated. The drawn trim lines couple to VBN and VBC: after a
+- Waveform of that run: at the reference decision V(OUTP) - V(OUTN) read
+  1043.4 uV 20 ns before the falling CLKC edge, 1082.3 uV at 5 ns and
+  1065.1 uV at 1 ns, while MSB cell 3's input stood within 0.05 uV; the
+  reference search's decisions saw 28 to 181 uV of movement in their last
+  20 ns. The input read 1 ns ahead is then not what the comparator
+  integrates. Every decision resolved (CMP within 17 mV of a rail).
+- Cause of the movement: not isolated. The drawn trim lines couple to VBN and VBC: after a
   reference-trim change the bias recovery bench leaves 0.0105 LSB (8 uV at
   the output) at the end of its wait on the extraction, 0.0007 LSB on the
   schematic, so the output may still move through the decisions that follow.
