@@ -77,6 +77,7 @@ LOAD_PROBES = {
 DC_MATCH_LSB = 0.02         # deck 2's code 512 against deck 1's settled currents
 MISFIT_LSB = 0.02           # construction against the directly solved codes
 SUM_SPREAD_LSB = 0.5        # I(OUTP) + I(OUTN) about its mean, every code
+DRIFT_LSB = 0.002           # a state's differential current over its hold's last quarter
 GATE_RAIL_FRAC = 0.05       # switch gate from its rail, of the lowest supply
 DONE_SLIP = 5e-9            # DONE against its schedule
 
@@ -207,17 +208,36 @@ def deck_calibration(logic_text):
     return "\n".join(d) + "\n"
 
 
-# DC states. A .dc of all 1024 codes takes about 2 s a code (every point falls
-# back to gmin stepping), so each trim set is solved in 51 states of one .dc
-# over a state index: code 0 and each data bit alone on it; code 1023 and each
-# data bit cleared from it; and CHECK_CODES. A code's currents are code 0 plus
-# the steps of its bits, each taken between its value on the empty and on the
-# full background in proportion to the code (first order in the output
-# voltages, which move in proportion to the code). The CHECK_CODES, solved
-# directly, bound the error of this construction.
+# Static states. A .dc of all 1024 codes takes about 2 s a code (every point
+# falls back to gmin stepping), so each trim set is solved in 51 states:
+# code 0 and each data bit alone on it; code 1023 and each data bit cleared
+# from it; and CHECK_CODES. A code's currents are code 0 plus the steps of its
+# bits, each taken between its value on the empty and on the full background
+# in proportion to the code (first order in the output voltages, which move in
+# proportion to the code). The CHECK_CODES, solved directly, bound the error
+# of this construction.
 N_BITS = 21
 CHECK_CODES = [512, 511, 341, 682, 64, 63, 960]
 FULL = [1] * N_BITS
+
+# The states are solved as one transient that holds each state until it has
+# settled, each point starting from the one before. As separate .dc points
+# every state was solved from scratch by gmin stepping: 3.6 CPU-seconds a
+# state at tt, 15 at ff_cold, and at -40 C, 1.71 V it failed on most states
+# and left some off their solution. A state's currents are read at the end of
+# its hold; their drift over the hold's last quarter bounds what is left.
+STATE_HOLD = 1.0e-6         # each state: the bias is within 0.01 LSB 300 ns
+                            # after a code step (bias recovery bench)
+FIRST_HOLD = 3.0e-6         # first state of a trim set: trims changed, or the
+                            # operating point
+STATE_EDGE = 1e-9           # data and trim edges
+STATE_TMAX = 0.25e-6
+DRIFT_FRAC = 0.25           # drift read over the hold's last quarter
+# Gear, not the trapezoidal rule: steps far longer than the circuit's time
+# constants left the trapezoidal rule ringing from point to point (0.23 LSB
+# over a hold's last quarter, switch gates 24 mV off their rails). Only the
+# end of each hold is read, so the truncation error is loose (trtol 50).
+STATE_OPTIONS = "klu method=gear trtol=50"
 
 
 def state_list():
@@ -234,14 +254,27 @@ def precal_trims():
     return {n: n in ([f"TM{5 * k + 4}" for k in range(15)] + ["TR6"]) for n in TRIMS}
 
 
-def deck_static(trim_sets, use=None):
+def state_times(n_sets):
+    """Start and end of every state, set after set: [(start, end)] per set."""
+    out, t = [], 0.0
+    for _ in range(n_sets):
+        spans = []
+        for i in range(len(state_list())):
+            hold = FIRST_HOLD if i == 0 else STATE_HOLD
+            spans.append((t, t + hold))
+            t += hold
+        out.append(spans)
+    return out
+
+
+def deck_states(trim_sets, use=None):
     """Deck 2: CAL = 0, normal enables, CLK held transparent; for each trim set
-    (name -> bool) in turn, the states of state_list() in one .dc over a
-    state index; writes I(OUTP), I(OUTN) and the worst switch-gate distance
-    from a rail for each state, one file a trim set. With use = (temp, vdd):
-    deck 3, the same at another temperature and supply (codes found at
-    power-up are used at any temperature and supply)."""
-    title = "* blucaldac static bench, deck 2: DC states with the found and the mid trims"
+    (name -> bool) in turn, the states of state_list() held one after another
+    in one transient; writes I(OUTP), I(OUTN) and the worst switch-gate
+    distance from a rail at every time point. With use = (temp, vdd): deck 3,
+    the same at another temperature and supply (codes found at power-up are
+    used at any temperature and supply)."""
+    title = "* blucaldac static bench, deck 2: static states with the found and the mid trims"
     if use is not None:
         title = (f"* blucaldac static bench, deck 3: the found trims used at {use[0]} C,"
                  f" {use[1]} V")
@@ -258,59 +291,72 @@ def deck_static(trim_sets, use=None):
         on = k <= 14 or 16 <= k <= 21
         d.append(f"VEN{k} EN{k} 0 {vdd_node if on else 0}")
     d.append("VCLKC CLKC 0 0")
-    # Trims are plain sources, altered between sweeps: as behavioural sources
-    # of the state index, the full-scale state failed gmin and source stepping
-    # (ss_cold, mismatch seed 6) and fell back to a transient operating point.
-    d.append("* trims of the first set; the others are altered in before their sweep")
-    for name in TRIMS:
-        d.append(f"V{name} {name} 0 {vdd_node if trim_sets[0][name] else 0}")
+    times = state_times(len(trim_sets))
     states = state_list()
-    d.append("* the state index and each data bit as a table of it")
-    d.append("VIDX IDX 0 0")
+    d.append("* trims: each set from the start of its first state")
+    for name in TRIMS:
+        pts = []
+        for s, ts in enumerate(trim_sets):
+            v = vdd_num if ts[name] else 0
+            t0 = times[s][0][0]
+            pts += [f"{t0:.6e} {v}" if s == 0 else f"{t0 + STATE_EDGE:.6e} {v}"]
+            if s + 1 < len(trim_sets):
+                pts.append(f"{times[s + 1][0][0]:.6e} {v}")
+        d.append(wrap(f"V{name} {name} 0 PWL(", pts + [")"]))
+    d.append(f"* data: the states in turn, {STATE_EDGE * 1e9:g} ns edges")
     for j, name in enumerate(DATA):
-        pts = [f"{i},{vdd_num if st[j] else 0}" for i, st in enumerate(states)]
-        d.append(wrap(f"B{name} {name} 0 V = pwl(v(IDX),", [p + "," for p in pts[:-1]] + [pts[-1] + ")"]))
-    d.append(".option klu")
+        pts = []
+        for s in range(len(trim_sets)):
+            for (t0, t1), st in zip(times[s], states):
+                v = vdd_num if st[j] else 0
+                pts += [f"{t0 + STATE_EDGE if t0 > 0 else 0:.6e} {v}", f"{t1:.6e} {v}"]
+        d.append(wrap(f"V{name} {name} 0 PWL(", pts + [")"]))
+    d.append(f".option {STATE_OPTIONS}")
     gates = [f"v(xdut.xd{k}.{g})" for k in range(NCELL) for g in SWITCH_GATES]
-    d.append(wrap(".save", ["v(IDX)"] + LOAD_PROBES["ip"] + LOAD_PROBES["in"] + gates))
+    d.append(wrap(".save", LOAD_PROBES["ip"] + LOAD_PROBES["in"] + gates))
+    t_stop = times[-1][-1][1]
     d.append(".control")
-    # Under HSPICE compatibility (ngbehavior=hsa, needed to read the models)
-    # ngspice's .dc solves each point from scratch, and the Newton attempt
-    # that opens each one never converges here (100 iterations a state):
-    # straight to gmin stepping, which starts from zero whatever came before.
-    d.append("option noopiter")
     if use is not None:
         d.append(f"option temp={use[0]}")
-    for s, ts in enumerate(trim_sets):
-        if s:
-            d += [f"alter V{name} dc = {vdd_num if ts[name] else 0}" for name in TRIMS
-                  if ts[name] != trim_sets[s - 1][name]]
-        d += [f"dc VIDX 0 {len(states) - 1} 1",
-              f"let ip = {probe_sum('ip')}",
-              f"let in = {probe_sum('in')}",
-              "let rail = 0 * ip"]
-        for g in gates:   # distance of each switch gate from its nearest rail, per state
-            d.append(f"let dist = {vdd_num / 2} - abs({g} - {vdd_num / 2})")
-            d.append("let rail = rail + (dist - rail) * (dist gt rail)")
-        d += ["set wr_singlescale",
-              f"wrdata {states_file(use, s)} ip in rail"]
-    d += ["rusage totiter",
+    d += [f"tran {STATE_TMAX:g} {t_stop:.6e} 0 {STATE_TMAX:g}",
+          "rusage totiter traniter tranpoints",
+          f"let ip = {probe_sum('ip')}",
+          f"let in = {probe_sum('in')}",
+          "let rail = 0 * ip"]
+    for g in gates:   # distance of each switch gate from its nearest rail
+        d.append(f"let dist = {vdd_num / 2} - abs({g} - {vdd_num / 2})")
+        d.append("let rail = rail + (dist - rail) * (dist gt rail)")
+    d += ["set wr_singlescale",
+          f"wrdata {states_file(use)} ip in rail",
           "echo \"states_done = 1\"",
           ".endc", ".end"]
     return "\n".join(d) + "\n"
 
 
-def states_file(use, s):
-    return f"states_{'use' if use is not None else 'dc'}{s}.txt"
+def states_file(use):
+    return f"states_{'use' if use is not None else 'dc'}.txt"
 
 
-def read_states(run_dir, name, n_states):
-    wd = results.read_wrdata(os.path.join(run_dir, name), nvec=3, nrows=n_states,
-                             singlescale=True)
-    idx = [int(round(x)) for x in wd.x]
-    if idx != list(range(n_states)):
-        raise BenchError(f"{name}: the sweep is not states 0..{n_states - 1}")
-    return [list(wd.y[:, j]) for j in range(3)]
+def read_states(run_dir, name, n_sets):
+    """Per trim set: I(OUTP), I(OUTN) and the gate-rail distance of every
+    state at the end of its hold, and the largest drift of the differential
+    current over the hold's last quarter (A)."""
+    wd = results.read_wrdata(os.path.join(run_dir, name), nvec=3, singlescale=True)
+    times = state_times(n_sets)
+    if not wd.x[-1] >= times[-1][-1][1] * (1 - 1e-9):
+        raise BenchError(f"{name}: the transient ends at {wd.x[-1]:.4e} s, before its last state")
+    out = []
+    for spans in times:
+        cols, drift = [[], [], []], 0.0
+        for t0, t1 in spans:
+            at = [float(np.interp(t1, wd.x, wd.y[:, j])) for j in range(3)]
+            tq = t1 - DRIFT_FRAC * (t1 - t0)
+            before = [float(np.interp(tq, wd.x, wd.y[:, j])) for j in range(2)]
+            drift = max(drift, abs((at[0] - at[1]) - (before[0] - before[1])))
+            for j in range(3):
+                cols[j].append(at[j])
+        out.append((cols, drift))
+    return out
 
 
 def superpose(ip, inn, rail):
@@ -373,10 +419,10 @@ def threshold_misses(vin, q):
     return bad, gap
 
 
-def self_check(dc_match, spread, misfit, rail, vdd_low):
-    """Failures of the two-deck method, as sentences (empty when it holds).
-    dc_match, spread, misfit in LSB; rail in V; vdd_low the lowest supply of
-    the decks, V."""
+def self_check(dc_match, spread, misfit, rail, drift, vdd_low):
+    """Failures of the method, as sentences (empty when it holds). dc_match,
+    spread, misfit, drift in LSB; rail in V; vdd_low the lowest supply of the
+    decks, V."""
     failed = []
     if not dc_match <= DC_MATCH_LSB:
         failed.append(f"deck 2 misses deck 1's code-512 currents by {dc_match:.4f} LSB"
@@ -390,6 +436,9 @@ def self_check(dc_match, spread, misfit, rail, vdd_low):
     if not rail <= GATE_RAIL_FRAC * vdd_low:
         failed.append(f"a switch gate sits {rail * 1000:.1f} mV from its rail"
                       f" (limit {GATE_RAIL_FRAC * vdd_low * 1000:.1f} mV)")
+    if not drift <= DRIFT_LSB:
+        failed.append(f"a state still moved {drift:.4f} LSB at the end of its hold"
+                      f" (limit {DRIFT_LSB})")
     return failed
 
 
@@ -490,16 +539,16 @@ def main():
                          f" {len(window_points())} breakpoints")
     dec_bad, dec_gap = threshold_misses([d[0] for d in dec], [d[1] for d in dec])
 
-    # deck 2: the found trims. The same states with the trims at mid code
-    # (precal_trims, the figures before calibration) doubled its cost; they
-    # are left out of the sign-off runs.
+    # deck 2: the found trims, then the trims before calibration
     found = {n: state[n] for n in TRIMS}
-    run_ngspice(run_dir, "dc.sp", deck_static([found]), ["states_done"])
-    n = len(state_list())
-    sp, sn, sr = read_states(run_dir, states_file(None, 0), n)
+    run_ngspice(run_dir, "states.sp", deck_states([found, precal_trims()]), ["states_done"])
+    sets = read_states(run_dir, states_file(None), 2)
+    (sp, sn, sr), drift = sets[0]
     i_outp, i_outn, misfit, rail = superpose(sp, sn, sr)
     results.write_table(os.path.join(run_dir, "static_table.txt"), list(range(1024)),
                         i_outp, i_outn, source=source, run=run)
+    (pp, pn, pr), drift_pre = sets[1]
+    q_outp, q_outn, misfit_pre, rail_pre = superpose(pp, pn, pr)
 
     s512 = 2 * N_BITS + 2 + CHECK_CODES.index(512)   # deck 2's own state of code 512
     dc_match = max(abs(sp[s512] - f1["ip512"]), abs(sn[s512] - f1["in512"])) / LSB
@@ -510,10 +559,16 @@ def main():
     L = lin.linearity([a - b for a, b in zip(i_outp, i_outn)])
     boundary = max(abs(L.dnl[64 * k]) for k in range(1, 16))  # step into code 64k
     gain = gain_pct(sp)
+    P = lin.linearity([a - b for a, b in zip(q_outp, q_outn)])
 
-    # The found codes used at the other temperature extreme and supply limit
-    # (deck_static with use = (temp, vdd)) are left out of the sign-off runs:
-    # 2.5 more CPU-minutes a run would not fit CI.
+    # deck 3: the found trims used at the other temperature extreme and
+    # supply limit
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    use = (125 if temp < 50 else -40, 1.71 if VDD >= 1.8 else 1.89)
+    run_ngspice(run_dir, "use.sp", deck_states([found], use=use), ["states_done"])
+    (up, un, ur), drift_use = read_states(run_dir, states_file(use), 1)[0]
+    u_outp, u_outn, misfit_use, rail_use = superpose(up, un, ur)
+    U = lin.linearity([a - b for a, b in zip(u_outp, u_outn)])
 
     codes_m, code_r = codes_of(state)
     margins = [min(c, 31 - c) / 32 for c in codes_m] + [min(code_r, 127 - code_r) / 128]
@@ -533,18 +588,29 @@ def main():
         ("cal_window_step_ps", win_step * 1e12, "ps"),
         ("dc_match_lsb", dc_match, "LSB"),
         ("sum_spread_lsb", spread, "LSB"),
-        ("gate_rail_mv", rail * 1000, "mV"),
-        ("superpose_misfit_lsb", misfit, "LSB"),
+        ("gate_rail_mv", max(rail, rail_pre, rail_use) * 1000, "mV"),
+        ("superpose_misfit_lsb", max(misfit, misfit_pre, misfit_use), "LSB"),
+        ("inl_use_lsb", U.inl_lsb, "LSB"),
+        ("dnl_use_lsb", U.dnl_lsb, "LSB"),
+        ("use_temp_c", use[0], "C"),
+        ("use_vdd_v", use[1], "V"),
+        ("inl_precal_lsb", P.inl_lsb, "LSB"),
+        ("dnl_precal_lsb", P.dnl_lsb, "LSB"),
+        ("gain_error_precal_pct", gain_pct(pp), "%"),
+        ("state_drift_lsb", max(drift, drift_pre, drift_use) / LSB, "LSB"),
         ("code_ref", code_r, "1"),
     ] + [(f"code_m{k}", c, "1") for k, c in enumerate(codes_m)] + [
         ("cpu_cal_min", CPU_S["cal.sp"] / 60, "min"),
-        ("cpu_dc_min", CPU_S["dc.sp"] / 60, "min"),
+        ("cpu_states_min", CPU_S["states.sp"] / 60, "min"),
+        ("cpu_use_min", CPU_S["use.sp"] / 60, "min"),
     ]
     results.print_figures([results.Figure(n, v, u) for n, v, u in figs],
                           source=source, run=run,
                           csv_path=os.path.join(run_dir, "static_figures.csv"))
 
-    failed = self_check(dc_match, spread, misfit, rail, VDD)
+    failed = self_check(dc_match, spread, max(misfit, misfit_pre, misfit_use),
+                        max(rail, rail_pre, rail_use),
+                        max(drift, drift_pre, drift_use) / LSB, min(VDD, use[1]))
     if failed:
         raise BenchError("self-check failed: " + "; ".join(failed))
     return 0

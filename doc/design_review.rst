@@ -130,10 +130,11 @@ datasheet section 6 fails), low (a bench or document fault).
      - Trim units of series w = 1.4, l = 8 devices (0.02 LSB over the same
        range, first-cut stack bench, schematic).
      - The static bench's deck of the codes found at the corner used at the
-       other temperature extreme and supply limit: 0.19 / 0.21 LSB at tt,
-       codes found at 27 C used at 125 C and 1.71 V (development run, no
-       mismatch, schematic). Left out of the sign-off runs for cost: pending
-       (use_conditions).
+       other temperature extreme and supply limit, project rows inl_use and
+       dnl_use at every corner with six mismatch samples. Development runs
+       on the extracted array: INL / DNL 0.189 / 0.186 LSB with the codes of
+       tt sample 1 used at 125 C, 1.71 V; 0.409 / 0.382 LSB with the codes
+       of ff_hot sample 6 used at -40 C, 1.71 V.
    * - C2
      - Fed the transistors' codes, the agree row cannot find a wrong model
        search.

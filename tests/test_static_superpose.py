@@ -84,7 +84,7 @@ def test_misfit_exceeds_its_limit_when_the_model_fails():
     # 50 kohm per MSB cell: far from the first-order regime
     err, misfit = construction_error(*cell_set(1 / 50e3 / 64, 0.0))
     assert misfit > static.MISFIT_LSB
-    assert static.self_check(0.0, 0.0, misfit, 0.0, 1.71)
+    assert static.self_check(0.0, 0.0, misfit, 0.0, 0.0, 1.71)
 
 
 def test_one_sided_error_is_common_mode():
@@ -125,21 +125,22 @@ def test_superpose_returns_the_worst_rail():
     (1, static.SUM_SPREAD_LSB),
     (2, static.MISFIT_LSB),
     (3, static.GATE_RAIL_FRAC * 1.71),
+    (4, static.DRIFT_LSB),
 ])
 def test_self_check_limits(arg, limit):
-    ok = [0.0, 0.0, 0.0, 0.0]
+    ok = [0.0] * 5
     ok[arg] = limit
     assert static.self_check(*ok, 1.71) == []
-    bad = [0.0, 0.0, 0.0, 0.0]
+    bad = [0.0] * 5
     bad[arg] = limit * 1.001
     assert len(static.self_check(*bad, 1.71)) == 1
-    nan = [0.0, 0.0, 0.0, 0.0]
+    nan = [0.0] * 5
     nan[arg] = math.nan
     assert len(static.self_check(*nan, 1.71)) == 1
 
 
 def test_self_check_reports_every_failure():
-    assert len(static.self_check(1.0, 1.0, 1.0, 1.0, 1.71)) == 4
+    assert len(static.self_check(1.0, 1.0, 1.0, 1.0, 1.0, 1.71)) == 5
 
 
 def test_decision_windows_fall_on_the_used_decisions():

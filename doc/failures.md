@@ -361,7 +361,7 @@ name the run that made them; all are schematic simulations unless stated.
   (without its trim DAC, or with a 4 um switch, the step converges); a
   device gmin of 1e-11 lets one cell converge but not the array. The
   comparator, held in reset, is not needed for it.
-- Fix: none kept; the DC decks stay on gmin stepping from zero.
+- Fix: none kept as a .dc; the states became one transient (below).
 
 ## Other-temperature deck missed a directly solved code (benches)
 - Seen: the found codes of ff_hot, mismatch sample 6, used at -40 C and
@@ -374,7 +374,8 @@ name the run that made them; all are schematic simulations unless stated.
   LSB when all states are solved, is off by -0.10 LSB (B2 alone), -0.01 LSB
   (T5, T8, T12, T13) and +0.19 LSB (code 960 directly): the miss is a bad
   direct state, not the construction.
-- Fix: none yet; the deck stays out of the sign-off runs.
+- Fix: the states are no longer separate DC solves: one transient holds them
+  one after another (below), and the deck is back in the sign-off runs.
 
 ## Calibration transient too costly (static bench, open)
 - Seen: deck 1 took 11.4 CPU-minutes at tt, 10.2 at ss_cold, 11.1 at ss_hot,
@@ -433,3 +434,34 @@ name the run that made them; all are schematic simulations unless stated.
   schematic, so the output may still move through the decisions that follow.
 - Fix: none yet; the row stands in the pending list with its figure. The
   trim codes found, inl and dnl are met in every sample of that run.
+
+## Static states held in a transient rang under the trapezoidal rule (benches)
+- Seen: the 51 states of a trim set held 1 us each in one transient, tmax
+  0.25 us, the default trapezoidal rule (found and mid trims, 102 states,
+  tt, mismatch sample 1, the calibration's codes of an earlier run): the
+  differential current of a state still moved 0.23 LSB over its hold's last
+  quarter, up to 0.24 LSB off the .dc of the same states, a switch gate
+  24 mV off its rail where the .dc puts it within 0.2 uV; 6.2 CPU-minutes.
+- Cause: steps far longer than the circuit's time constants; the
+  trapezoidal rule does not damp such modes, so the solution rang from point
+  to point and never settled.
+- Fix: method=gear: within 0.0004 LSB of the .dc in every state, INL and
+  DNL within 0.0001 LSB, but 8.9 CPU-minutes (7,096 points); with trtol 50,
+  since only the end of each hold is read and its drift is checked, 2.9
+  CPU-minutes (2,175 points) with the same figures. A 0.5 us hold left 0.0098
+  LSB of drift with the mid trims and moved that set's INL by 0.014 LSB: the
+  hold stays 1 us and the bench fails a run whose states drift more than
+  0.002 LSB over the last quarter of their hold. The codes found at 27 C
+  used at 125 C, 1.71 V solve in 1.6 CPU-minutes (51 states, drift 0.0006
+  LSB, construction misfit 0.0015 LSB).
+- Against the .dc states of CI's run of commit 4b57def (sample 1, the same
+  netlist and codes; found and mid trims, gear, trtol 50): every state within
+  0.0002 (ss_cold), 0.0001 (ss_hot), 0.0006 (ff_hot) and 0.0005 LSB
+  (ff_cold); INL and DNL within 0.0002 LSB. CPU-minutes for the two sets,
+  with seven runs on eight cores: 3.6, 3.1, 2.6 and 15.5; ff_cold takes 14
+  Newton iterations a time point (4.9 at tt), as its .dc took true gmin
+  stepping on half the states (cause not isolated). The deck of
+  the other temperature that missed before (codes of ff_hot sample 6 used at
+  -40 C, 1.71 V): misfit 0.0019 LSB against 0.198, drift 0.0001 LSB, INL /
+  DNL 0.409 / 0.382 LSB, 5.0 CPU-minutes.
+
