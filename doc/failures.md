@@ -460,7 +460,10 @@ name the run that made them; all are schematic simulations unless stated.
   (ff_cold); INL and DNL within 0.0002 LSB. CPU-minutes for the two sets,
   with seven runs on eight cores: 3.6, 3.1, 2.6 and 15.5; ff_cold takes 14
   Newton iterations a time point (4.9 at tt), as its .dc took true gmin
-  stepping on half the states (cause not isolated). The deck of
+  stepping on half the states. Cause not isolated: on the first 10 us of
+  the found set at ff_cold (13.4 iterations a point), the comparator
+  replaced by a resistor gave 13.5, gmin 1e-10 12.2, trtol 7 8.6 on twice
+  the points, gear of order 1 8.8 on 2.2 times the points; none is kept. The deck of
   the other temperature that missed before (codes of ff_hot sample 6 used at
   -40 C, 1.71 V): misfit 0.0019 LSB against 0.198, drift 0.0001 LSB, INL /
   DNL 0.409 / 0.382 LSB, 5.0 CPU-minutes.
