@@ -232,3 +232,26 @@ Benches are in benches/ and run through the sign-off (signoff/blucaldac.toml);
 the review table (doc/design_review.rst) names the test or run that covers
 each known failure case; design failures met on the way, with cause and fix,
 are in doc/failures.md.
+
+### 10.1 Static bench
+
+The static figures of section 7 come from one bench run a mismatch sample and
+corner, in three decks of the whole DAC:
+
+1. Calibration transient at N = 1: the logic of section 5 co-simulated,
+   CLKC at 10 MHz, CLK held high; the comparator decides in the 82 decision
+   windows under a bounded time step. The trim codes found are read at the
+   end; the bench then holds code 512 for 300 ns and reads its currents.
+2. Static states: with the found trims, then with the trims at mid code and
+   RND off (the figures before calibration), 51 states each (code 0 and each
+   data bit alone on it, code 1023 and each bit cleared from it, and seven
+   codes solved directly), held 1 us each in one transient (Gear, so that
+   long steps settle instead of ringing). All 1024 codes are built from
+   those states; the directly solved codes bound that construction within
+   0.02 LSB, each state's drift over its hold's last quarter stays within
+   0.002 LSB, and code 512 matches deck 1 within 0.02 LSB.
+3. The found trims used at the other temperature extreme and supply limit:
+   125 C for a corner below 50 C, -40 C otherwise; 1.71 V for a corner at
+   1.8 V or more, 1.89 V otherwise. Rows inl_use and dnl_use.
+
+A self-check that misses fails the run.
