@@ -46,13 +46,26 @@ CLKC_PULSES = int(round((T_E0 - T_CLKC / 2) / T_CLKC)) + CAL_CYCLES + 1   # thro
 # long as the latch's regeneration time constant makes the decision depend on
 # the step sequence, which depends on the input: decisions were non-monotonic
 # in the input with tmax 10 ns and trtol 7 alone. Inside each decision window
-# breakpoints bound the step; outside it tmax and the truncation error do.
+# the truncation error of two dummy capacitors bounds the step; outside it
+# tmax and the circuit's own truncation error do.
 TMAX = 10e-9
 SIM_OPTIONS = "xtrtol=7 klu"
 WINDOW_START = 0.3e-9       # decision window, from the falling CLKC edge: the
 WINDOW_STOP = 2.5e-9        # StrongARM's integration and regeneration to 0.1 V
-WINDOW_BREAK = 0.2e-9       # breakpoint spacing: steps of 0.02 to 0.09 ns
-
+WINDOW_STEP = 0.1e-9        # longest step allowed inside a window
+# Step bound: BOUND_V cos(BOUND_W t - k 60 deg) on BOUND_C, k = 0, 1, 2,
+# switched on by an envelope of time for each window. Breakpoints every 0.2 ns
+# bounded it before, but ngspice restarts at a tenth of the gap after each
+# breakpoint (56 points a window). Each charge stays below chgtol, so its
+# truncation error at trtol 7 allows steps of about (5e-15 / (Q W^3 |cos|))^(1/3)
+# whatever the circuit does; three phases keep |cos| above 0.87 on one of them,
+# so the bound moves by under 5 % and rejects no steps (two phases: 19 %, and
+# a rejection each point).
+BOUND_W = 1.25e10           # rad/s: steps of 0.084 to 0.091 ns
+BOUND_V = 5.0               # V: 5 fC on BOUND_C, half of chgtol
+BOUND_C = 1e-15
+BOUND_RISE = 0.1e-9         # envelope up from the falling edge, down after
+BOUND_FALL = 0.2e-9         # the window (smoothstep in each)
 NCELL = 23
 TRIM_BITS = [5] * 15 + [7]  # cells 0..14 MSB, 15 reference
 
@@ -105,25 +118,33 @@ def decision_edges():
     return [T_E0 + (n - 0.5) * T_CLKC for n in cycles]
 
 
-def window_points():
-    """Breakpoints of one decision window, from its falling CLKC edge."""
-    n = int(round((WINDOW_STOP - WINDOW_START) / WINDOW_BREAK))
-    return [WINDOW_START + k * WINDOW_BREAK for k in range(n + 1)]
+def window_min_points():
+    """Time points a decision window holds at least under its step bound."""
+    return int(np.ceil((WINDOW_STOP - WINDOW_START) / WINDOW_STEP - 1e-9)) + 1
 
 
-def step_control(edges, per_source=8):
-    """The simulator options and sources whose breakpoints bound the time
-    step inside the decision window of each falling CLKC edge in edges. One
-    source takes per_source windows: ngspice dropped the corners of a single
-    PWL of 7,000 points beyond about its 6,000th."""
+def step_control(edges):
+    """The simulator options and sources that bound the time step inside the
+    decision window of each falling CLKC edge in edges: a breakpoint at the
+    window's start, and the truncation error of the bound's capacitors from
+    the edge to the window's end."""
     lines = [f".option {SIM_OPTIONS}",
-             f"* step bound: a breakpoint every {WINDOW_BREAK * 1e9:g} ns from"
-             f" {WINDOW_START * 1e9:g} to {WINDOW_STOP * 1e9:g} ns after each",
-             "* falling CLKC edge that carries a decision"]
-    for s in range(0, len(edges), per_source):
-        pts = [f"{t + w:.6e} 0" for t in edges[s:s + per_source] for w in window_points()]
-        k = s // per_source
-        lines += [wrap(f"VSTEP{k} STEP{k} 0 PWL(", pts + [")"]), f"RSTEP{k} STEP{k} 0 1k"]
+             f"* step bound from {WINDOW_START * 1e9:g} to {WINDOW_STOP * 1e9:g} ns after each"
+             " falling CLKC edge that carries a decision:",
+             "* a breakpoint at the window's start, then the dummy capacitors' truncation error"]
+    pts = [f"{t + WINDOW_START:.6e} 0" for t in edges]
+    lines += [wrap("VSTEP STEP 0 PWL(", pts + [")"]), "RSTEP STEP 0 1k"]
+    env = ["0,0,"]
+    for t in edges:
+        env += [f"{t:.6e},0,", f"{t + BOUND_RISE:.6e},1,",
+                f"{t + WINDOW_STOP:.6e},1,", f"{t + WINDOW_STOP + BOUND_FALL:.6e},0,"]
+    env[-1] = env[-1][:-1] + ")"
+    lines.append(wrap("BSTEPENV STEPENV 0 V = pwl(time,", env))
+    smooth = "v(STEPENV)*v(STEPENV)*(3-2*v(STEPENV))"
+    for k in range(3):
+        lines += [f"BSTEPQ{k} STEPQ{k} 0 V = {BOUND_V:g}*{smooth}"
+                  f"*cos({BOUND_W:g}*time-{np.pi * k / 3:.6f})",
+                  f"CSTEPQ{k} STEPQ{k} 0 {BOUND_C:g}"]
     return lines
 
 
@@ -528,15 +549,16 @@ def main():
         raise BenchError(f"DONE rose at {f1['t_done_s'] * 1e6:.4f} us, not at"
                          f" {t_due * 1e6:.4f} us: the decision windows missed the decisions")
 
-    # the decisions of the calibration: every window kept its breakpoints, and
+    # the decisions of the calibration: every window kept its step bound, and
     # one threshold on the input serves all 16 searches
     wave = results.read_wrdata(os.path.join(run_dir, "cal_wave.txt"), nvec=3, singlescale=True)
     dec = decisions(wave.x, wave.y[:, 0], wave.y[:, 1], wave.y[:, 2], VDD, decision_edges())
     win_pts = min(d[2] for d in dec)
     win_step = max(d[3] for d in dec)
-    if win_pts < len(window_points()):
-        raise BenchError(f"a decision window holds {win_pts} time points, fewer than its"
-                         f" {len(window_points())} breakpoints")
+    if win_pts < window_min_points() or not win_step <= WINDOW_STEP:
+        raise BenchError(f"a decision window lost its step bound: {win_pts} time points"
+                         f" (at least {window_min_points()}), longest step"
+                         f" {win_step * 1e12:.1f} ps (at most {WINDOW_STEP * 1e12:g})")
     dec_bad, dec_gap = threshold_misses([d[0] for d in dec], [d[1] for d in dec])
 
     # deck 2: the found trims, then the trims before calibration
