@@ -138,7 +138,8 @@ def step_control(edges):
     for t in edges:
         env += [f"{t:.6e},0,", f"{t + BOUND_RISE:.6e},1,",
                 f"{t + WINDOW_STOP:.6e},1,", f"{t + WINDOW_STOP + BOUND_FALL:.6e},0,"]
-    env[-1] = env[-1][:-1] + ")"
+    # pwl() of a B source extrapolates its last segment: end on a flat one
+    env.append(f"{edges[-1] + 1.0:.6e},0)")
     lines.append(wrap("BSTEPENV STEPENV 0 V = pwl(time,", env))
     smooth = "v(STEPENV)*v(STEPENV)*(3-2*v(STEPENV))"
     for k in range(3):
