@@ -411,9 +411,33 @@ name the run that made them; all are schematic simulations unless stated.
     down (xfer_bad 1, 23.8 uV of hysteresis), where trtol 7 gives 0 and
     0.001 uV (cause not isolated: the step outside the windows sets the
     state each decision starts from).
-- Open: the windows are now the largest share (45 % of the points at trtol
-  25); a step bound inside them without a breakpoint's restart, and a trtol
-  between 7 and 25, are not tried.
+  - step bound from XSPICE temporary breakpoints (a triangle oscillator of
+    5 GHz switched on in the windows; toy deck): ngspice lands on each corner
+    without the tenth-of-the-gap restart, but the step after a landing is
+    at most twice the remainder that reached it, so a window costs as many
+    points as with breakpoints, and every step is first order. Not kept.
+  - step bound from the truncation error of dummy capacitors driven by
+    sources of time (kept, see Fix): with two phases (sin and cos) the
+    bound moved by 19 % with the phase and rejected about one point in two
+    inside the windows; the first full runs took over twice their CPU time,
+    because pwl() of a B source extrapolates its last segment, so the
+    envelope went negative and large after the last window and the bound
+    shrank without end.
+- Fix (kept): inside each decision window the step is bounded by three 1 fF
+  capacitors on 5 cos(1.25e10 t - k 60 deg) V (k = 0, 1, 2) under an
+  envelope of time that rises over 0.1 ns from the falling CLKC edge and
+  falls over 0.2 ns after the window, ending on a flat segment; one
+  breakpoint at the window's start. Each charge stays below chgtol, so the
+  allowed step is set by the source alone (0.084 to 0.091 ns) and is the
+  same at every corner. The bench now fails a window with a step above
+  0.1 ns or fewer than 23 points. Deck 1 at tt, mismatch sample 2: 11,509
+  time points and 45,452 iterations against 13,006 and 49,496 (windows 31
+  points against 56, longest step 90.3 ps against 105.6 ps), the same trim
+  codes, calibration time, INL, DNL and trip gap; its CPU time under a full
+  machine (11.2 against 10.7 minutes) does not show the 8 %.
+- Open: the edges without a decision (breakpoints at every CLKC corner; a
+  B-source CLKC with breakpoints only at the rising and the decision edges
+  is written but not run), and a trtol between 7 and 25, are not tried.
 
 ## Calibration decisions apart by 10.7 uV on the extracted array (static bench, open)
 - Seen: in the first sign-off run with the array from its extraction (CI's
