@@ -430,11 +430,17 @@ name the run that made them; all are schematic simulations unless stated.
   breakpoint at the window's start. Each charge stays below chgtol, so the
   allowed step is set by the source alone (0.084 to 0.091 ns) and is the
   same at every corner. The bench now fails a window with a step above
-  0.1 ns or fewer than 23 points. Deck 1 at tt, mismatch sample 2: 11,509
-  time points and 45,452 iterations against 13,006 and 49,496 (windows 31
-  points against 56, longest step 90.3 ps against 105.6 ps), the same trim
-  codes, calibration time, INL, DNL and trip gap; its CPU time under a full
-  machine (11.2 against 10.7 minutes) does not show the 8 %.
+  0.1 ns or fewer than 23 points. Deck 1 at tt (extracted array), mismatch
+  sample 1: 11,460 time points and 45,478 iterations against 13,067 and
+  49,351, 9.5 CPU-minutes against 10.7 (windows 31 points against 55,
+  longest step 90.4 ps against 106.0 ps); sample 2: 11,509 points and
+  45,452 iterations against 13,006 and 49,496 (11.2 CPU-minutes against 10.7
+  under a fuller machine); both with the same trim codes, calibration time,
+  INL, DNL and trip gap. Comparator transfer bench, 6 samples at each of
+  the five corners: 0 decisions off one threshold, hysteresis at most
+  0.0075 uV, trip points within 5.3 uV of the breakpoint runs, 30 to 31
+  points a window (53 to 57 before), longest step 92.3 ps, 13 to 14 %
+  fewer time points.
 - Open: the edges without a decision (breakpoints at every CLKC corner; a
   B-source CLKC with breakpoints only at the rising and the decision edges
   is written but not run), and a trtol between 7 and 25, are not tried.
