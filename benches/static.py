@@ -46,8 +46,9 @@ CLKC_PULSES = int(round((T_E0 - T_CLKC / 2) / T_CLKC)) + CAL_CYCLES + 1   # thro
 # long as the latch's regeneration time constant makes the decision depend on
 # the step sequence, which depends on the input: decisions were non-monotonic
 # in the input with tmax 10 ns and trtol 7 alone. Inside each decision window
-# the truncation error of two dummy capacitors bounds the step; outside it
-# tmax and the circuit's own truncation error do.
+# the truncation error of three dummy capacitors bounds the step, and over
+# the 5 ns before it breakpoints do; elsewhere tmax and the circuit's own
+# truncation error do.
 TMAX = 10e-9
 SIM_OPTIONS = "xtrtol=7 klu"
 WINDOW_START = 0.3e-9       # decision window, from the falling CLKC edge: the
@@ -66,6 +67,15 @@ BOUND_V = 5.0               # V: 5 fC on BOUND_C, half of chgtol
 BOUND_C = 1e-15
 BOUND_RISE = 0.1e-9         # envelope up from the falling edge, down after
 BOUND_FALL = 0.2e-9         # the window (smoothstep in each)
+# Ahead of each decision the trapezoidal rule rang on the cell node S (time
+# constant about 0.5 ns) at the 10 ns steps after a trim change: tens of uV
+# at the input read 1 ns before the edge, on the extracted array. Breakpoints
+# 1 ns apart from 6 ns before the edge restart the step at first order and
+# hold it at 0.52 ns or less, so the input read and integrated is that of a
+# tmax 0.5 ns run within 0.2 uV (doc/failures.md).
+QUIET_START = -6e-9         # settled-input breakpoints, from the falling edge
+QUIET_STOP = -T_EDGE        # to the point where the input is read
+QUIET_BREAK = 1e-9
 NCELL = 23
 TRIM_BITS = [5] * 15 + [7]  # cells 0..14 MSB, 15 reference
 
@@ -123,16 +133,26 @@ def window_min_points():
     return int(np.ceil((WINDOW_STOP - WINDOW_START) / WINDOW_STEP - 1e-9)) + 1
 
 
+def quiet_points():
+    """Breakpoints ahead of one falling CLKC edge, from that edge, up to the
+    point where the input is read."""
+    n = int(round((QUIET_STOP - QUIET_START) / QUIET_BREAK))
+    return [QUIET_START + k * QUIET_BREAK for k in range(n + 1)]
+
+
 def step_control(edges):
-    """The simulator options and sources that bound the time step inside the
-    decision window of each falling CLKC edge in edges: a breakpoint at the
-    window's start, and the truncation error of the bound's capacitors from
-    the edge to the window's end."""
+    """The simulator options and sources that bound the time step ahead of
+    and inside the decision window of each falling CLKC edge in edges:
+    breakpoints from QUIET_START to QUIET_STOP and at the window's start, and
+    the truncation error of the bound's capacitors from the edge to the
+    window's end."""
     lines = [f".option {SIM_OPTIONS}",
-             f"* step bound from {WINDOW_START * 1e9:g} to {WINDOW_STOP * 1e9:g} ns after each"
-             " falling CLKC edge that carries a decision:",
-             "* a breakpoint at the window's start, then the dummy capacitors' truncation error"]
-    pts = [f"{t + WINDOW_START:.6e} 0" for t in edges]
+             f"* step bound: a breakpoint every {QUIET_BREAK * 1e9:g} ns from"
+             f" {-QUIET_START * 1e9:g} to {-QUIET_STOP * 1e9:g} ns before each falling",
+             "* CLKC edge that carries a decision and one at its window's start;",
+             f"* from {WINDOW_START * 1e9:g} to {WINDOW_STOP * 1e9:g} ns after it"
+             " the dummy capacitors' truncation error"]
+    pts = [f"{t + w:.6e} 0" for t in edges for w in quiet_points() + [WINDOW_START]]
     lines += [wrap("VSTEP STEP 0 PWL(", pts + [")"]), "RSTEP STEP 0 1k"]
     env = ["0,0,"]
     for t in edges:

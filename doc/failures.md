@@ -445,25 +445,47 @@ name the run that made them; all are schematic simulations unless stated.
   B-source CLKC with breakpoints only at the rising and the decision edges
   is written but not run), and a trtol between 7 and 25, are not tried.
 
-## Calibration decisions apart by 10.7 uV on the extracted array (static bench, open)
+## Calibration decisions apart by 10.7 uV on the extracted array (static bench)
 - Seen: in the first sign-off run with the array from its extraction (CI's
   script on a clean clone of commit 4b57def), the project row on the
   decisions' overlap read 10.66 uV at ss_cold, mismatch sample 1, against
-  10 uV, and 9.89 uV at tt; the reference search's last decision took
-  1065.1 uV as 1 while MSB cell 3's search took 1075.8 uV as 0. On the
-  schematic the worst over every corner and sample was 2.8 uV.
+  10 uV, and 9.89 uV at tt, mismatch sample 5; at ss_cold the reference
+  search's last decision took 1065.1 uV as 1 while MSB cell 3's search took
+  1075.8 uV as 0. On the schematic the worst over every corner and sample
+  was 2.8 uV.
 - Waveform of that run: at the reference decision V(OUTP) - V(OUTN) read
   1043.4 uV 20 ns before the falling CLKC edge, 1082.3 uV at 5 ns and
-  1065.1 uV at 1 ns, while MSB cell 3's input stood within 0.05 uV; the
-  reference search's decisions saw 28 to 181 uV of movement in their last
-  20 ns. The input read 1 ns ahead is then not what the comparator
-  integrates. Every decision resolved (CMP within 17 mV of a rail).
-- Cause of the movement: not isolated. The drawn trim lines couple to VBN and VBC: after a
-  reference-trim change the bias recovery bench leaves 0.0105 LSB (8 uV at
-  the output) at the end of its wait on the extraction, 0.0007 LSB on the
-  schematic, so the output may still move through the decisions that follow.
-- Fix: none yet; the row stands in the pending list with its figure. The
-  trim codes found, inl and dnl are met in every sample of that run.
+  1065.1 uV at 1 ns, while MSB cell 3's first decision, two cycles after its
+  swap, stood within 0.05 uV. Between the trim change and the decision the
+  simulator stepped at tmax (10 ns) and the input alternated from one point
+  to the next (981.6, 1141.9, 1037.3, 1107.6, 1064.5 uV), as did the
+  reference cell's node S15 (795.53, 795.21, 795.41, 795.24 mV).
+- Cause: the trapezoidal rule's ringing, not the circuit. The same deck cut
+  at 2.75 us with tmax 0.5 ns (ss_cold, sample 1, extracted array) reads
+  1080.2, 1080.3, 1080.4 and 1080.4 uV at 20, 10, 5 and 1 ns before that
+  edge, S15 within 0.7 uV of 795.319 mV from 30 ns before it and VBN within
+  0.4 uV over the last 40 ns; the seven reference decisions' inputs moved
+  0.05 to 1.9 uV over their last 20 ns and decided as before. A mode of S15
+  and the outputs with a time constant of about 0.5 ns, kicked by each trim
+  change, rings at steps twenty times longer; the breakpoint at the edge
+  restarts at first order, so the comparator integrated an input still
+  collapsing from the ringing value (1053.8 to 1081 uV in the first 1.5 ns).
+  VBC still recovered from the reference-trim change (46 uV over the last
+  40 ns), inside the 0.23 uV the input moved: neither the bias, the
+  comparator's kickback nor the cell's own settling explains the overlap.
+- Fix: breakpoints every 1 ns from 6 to 1 ns before each falling CLKC edge
+  that carries a decision (static.py, step_control; the comparator transfer
+  bench takes the same); the step there is 0.52 ns or less. The cut deck then
+  reads the seven reference decisions within 0.2 uV of the tmax 0.5 ns run.
+  Static bench, extracted array: ss_cold samples 1 and 2 overlap 0 (gaps 4.6
+  and 42.2 uV), the same trim codes, inl 0.228 and 0.194 LSB, dnl 0.295 and
+  0.139 LSB as before; tt samples 1 and 2 overlap 0 (gaps 13.0 and 5.7 uV),
+  inl 0.233 and 0.325, dnl 0.201 and 0.238 LSB, the same codes; tt sample 5
+  (deck 1 by hand) overlap 0, gap 1.9 uV, the same codes and code-512
+  currents. Deck 1 takes 16 % more time points; its CPU time moved by -2 to
+  +32 % on a shared machine. The comparator transfer bench keeps 0 decisions
+  off one threshold at the five corners, samples 1 and 2, its trip points
+  within 1.1 uV of before.
 
 ## Static states held in a transient rang under the trapezoidal rule (benches)
 - Seen: the 51 states of a trim set held 1 us each in one transient, tmax
