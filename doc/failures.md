@@ -436,7 +436,12 @@ name the run that made them; all are schematic simulations unless stated.
   longest step 90.4 ps against 106.0 ps); sample 2: 11,509 points and
   45,452 iterations against 13,006 and 49,496 (11.2 CPU-minutes against 10.7
   under a fuller machine); both with the same trim codes, calibration time,
-  INL, DNL and trip gap. Comparator transfer bench, 6 samples at each of
+  INL, DNL and trip gap. At ff_cold, sample 1: 13,453 points and 91,029
+  iterations against 15,127 and 93,915, 20.2 CPU-minutes against 21.6, the
+  same trim codes, calibration time, INL and DNL, trip gap 23.4 uV against
+  25.8 uV (0 decisions off one threshold); at ff_cold the points saved carry
+  fewer iterations (3 %), the Newton solves of the regeneration at longer
+  steps take more. Comparator transfer bench, 6 samples at each of
   the five corners: 0 decisions off one threshold, hysteresis at most
   0.0075 uV, trip points within 5.3 uV of the breakpoint runs, 30 to 31
   points a window (53 to 57 before), longest step 92.3 ps, 13 to 14 %
