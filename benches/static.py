@@ -60,13 +60,14 @@ WINDOW_STEP = 0.1e-9        # longest step allowed inside a window
 # breakpoint (56 points a window). Each charge stays below chgtol, so its
 # truncation error at trtol 7 allows steps of about (5e-15 / (Q W^3 |cos|))^(1/3)
 # whatever the circuit does; three phases keep |cos| above 0.87 on one of them,
-# so the bound moves by under 5 % and rejects no steps (two phases: 19 %, and
-# a rejection each point).
+# so the bound moves by under 5 % (two phases: 19 %, and about one step in
+# two rejected inside the windows).
 BOUND_W = 1.25e10           # rad/s: steps of 0.084 to 0.091 ns
 BOUND_V = 5.0               # V: 5 fC on BOUND_C, half of chgtol
 BOUND_C = 1e-15
 BOUND_RISE = 0.1e-9         # envelope up from the falling edge, down after
 BOUND_FALL = 0.2e-9         # the window (smoothstep in each)
+
 # Ahead of each decision the trapezoidal rule rang on the cell node S (time
 # constant about 0.5 ns) at the 10 ns steps after a trim change: tens of uV
 # at the input read 1 ns before the edge, on the extracted array. Breakpoints
@@ -76,6 +77,7 @@ BOUND_FALL = 0.2e-9         # the window (smoothstep in each)
 QUIET_START = -6e-9         # settled-input breakpoints, from the falling edge
 QUIET_STOP = -T_EDGE        # to the point where the input is read
 QUIET_BREAK = 1e-9
+
 NCELL = 23
 TRIM_BITS = [5] * 15 + [7]  # cells 0..14 MSB, 15 reference
 
