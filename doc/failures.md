@@ -491,6 +491,12 @@ name the run that made them; all are schematic simulations unless stated.
   +32 % on a shared machine. The comparator transfer bench keeps 0 decisions
   off one threshold at the five corners, samples 1 and 2, its trip points
   within 1.1 uV of before.
+- Kept together with the windows' truncation-error bound (section above):
+  static bench at ss_cold, samples 1 and 2, overlap 0 (gaps 4.6 and 42.2
+  uV), the same trim codes, inl and dnl as in the proof runs above, deck 1
+  11.5 and 11.7 CPU-minutes; comparator transfer bench at the five corners,
+  six samples each: 0 decisions off one threshold, hysteresis at most
+  0.0001 uV, 30 to 31 points a window.
 
 ## Static states held in a transient rang under the trapezoidal rule (benches)
 - Seen: the 51 states of a trim set held 1 us each in one transient, tmax
