@@ -177,9 +177,13 @@ datasheet section 6 fails), low (a bench or document fault).
        INL 1.82 LSB.
      - high
      - The calibration transient bounds its time step through each decision
-       window.
+       window (the truncation error of three dummy capacitors, steps of
+       0.1 ns at most) and over the 5 ns ahead of it (breakpoints 1 ns apart:
+       with the extracted array the trapezoidal rule rang there at 10 ns
+       steps, and the decisions' overlap read 10.66 uV, doc/failures.md).
      - Comparator transfer bench under the same options (project row, every
-       corner, 6 samples). 0 of 100 decisions off one threshold at ss_cold sample 6 (whole top level, fixed sources); sample 6 now calibrates to MSB codes 15, INL 0.126 LSB (static bench, first-cut bias); transfer row met at every corner, 6 samples; the planted weak StrongARM reset is caught.
+       corner, 6 samples); the decisions' overlap over the 16 searches of
+       each static run (project row cal_trip_overlap, 10 uV). 0 of 100 decisions off one threshold at ss_cold sample 6 (whole top level, fixed sources); sample 6 now calibrates to MSB codes 15, INL 0.126 LSB (static bench, first-cut bias); transfer row met at every corner, 6 samples; the planted weak StrongARM reset is caught.
    * - R2
      - The settle bench started with CLK low: every jam latch metastable at
        the operating point; its resolution kicked the bias and gave 50.6 ns
