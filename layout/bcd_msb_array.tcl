@@ -713,5 +713,25 @@ regsub -all -- "${TOP}_flat" $text $TOP text
 # scales a device's mismatch by 1/sqrt(l w mult), and m alone would give a
 # merged group the mismatch of one finger.
 regsub -all -line -- { M=([0-9.]+)$} $text { M=\1 mult=\1} text
+# Magic writes the wiring capacitors in an order, and with terminals in an
+# order, that change from run to run. The order reaches the simulator's
+# matrix and, at its Newton tolerance, a calibration decision within a few uV
+# of its threshold (one sample's codes moved by one between two builds):
+# capacitors sorted, every build simulates alike.
+set lines {}; set caps {}; set at -1
+foreach line [split $text "\n"] {
+    if {[regexp {^C[0-9]+ (\S+) (\S+) (\S+)$} $line -> a b v]} {
+        if {[string compare $a $b] > 0} { set t $a; set a $b; set b $t }
+        lappend caps [list $a $b $v]
+        if {$at < 0} { set at [llength $lines] }
+    } else {
+        lappend lines $line
+    }
+}
+set sorted {}; set n 0
+foreach c [lsort $caps] {
+    lappend sorted "C$n [join $c]"; incr n
+}
+set text [join [linsert $lines $at {*}$sorted] "\n"]
 set f [open $TOP.spice w]; puts -nonewline $f $text; close $f
 quit -noprompt

@@ -531,3 +531,19 @@ name the run that made them; all are schematic simulations unless stated.
   -40 C, 1.71 V): misfit 0.0019 LSB against 0.198, drift 0.0001 LSB, INL /
   DNL 0.409 / 0.382 LSB, 5.0 CPU-minutes.
 
+
+## Extraction's capacitor order changed from build to build (layout)
+- Seen: CI's run of commit 4820211 calibrated ss_cold, mismatch sample 1, to
+  reference code 73 and MSB codes one above those of a run of the same
+  benches on the build of this tree (72; INL 0.334 against 0.228 LSB, gain
+  +0.36 against -0.06 %); the two netlists differed only in the order of
+  the wiring capacitors and of their terminals (devices the same line for
+  line, the capacitors the same as a set). Three builds gave three orders.
+- Cause: Magic writes the capacitors in an order that changes from run to
+  run. The order changes the simulator's matrix, and at its Newton
+  tolerance a decision within a few uV of its threshold (4.1 and 4.6 uV of
+  gap in these runs) can go either way: both codes are as right, but a
+  fixed mismatch seed no longer gives one answer.
+- Fix: the layout script sorts the capacitors (terminals in order, then
+  the lines) and numbers them again; two builds gave the same file, with the
+  same devices and the same set of capacitors as before.
