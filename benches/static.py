@@ -103,6 +103,7 @@ DC_MATCH_LSB = 0.02         # deck 2's code 512 against deck 1's settled current
 MISFIT_LSB = 0.02           # construction against the directly solved codes
 SUM_SPREAD_LSB = 0.5        # I(OUTP) + I(OUTN) about its mean, every code
 DRIFT_LSB = 0.002           # a state's differential current over its hold's last quarter
+PRECAL_CORNERS = ("tt",)    # figures before calibration (datasheet's typical values)
 GATE_RAIL_FRAC = 0.05       # switch gate from its rail, of the lowest supply
 DONE_SLIP = 5e-9            # DONE against its schedule
 
@@ -584,16 +585,25 @@ def main():
                          f" {win_step * 1e12:.1f} ps (at most {WINDOW_STEP * 1e12:g})")
     dec_bad, dec_gap = threshold_misses([d[0] for d in dec], [d[1] for d in dec])
 
-    # deck 2: the found trims, then the trims before calibration
+    # deck 2: the found trims, then, at the typical corner, the trims before
+    # calibration. At the other corners the second set would cost up to
+    # 7.7 CPU-minutes a run (ff_cold) and the sign-off would not fit CI.
     found = {n: state[n] for n in TRIMS}
-    run_ngspice(run_dir, "states.sp", deck_states([found, precal_trims()]), ["states_done"])
-    sets = read_states(run_dir, states_file(None), 2)
+    trim_sets = [found] + ([precal_trims()] if corner in PRECAL_CORNERS else [])
+    run_ngspice(run_dir, "states.sp", deck_states(trim_sets), ["states_done"])
+    sets = read_states(run_dir, states_file(None), len(trim_sets))
     (sp, sn, sr), drift = sets[0]
     i_outp, i_outn, misfit, rail = superpose(sp, sn, sr)
     results.write_table(os.path.join(run_dir, "static_table.txt"), list(range(1024)),
                         i_outp, i_outn, source=source, run=run)
-    (pp, pn, pr), drift_pre = sets[1]
-    q_outp, q_outn, misfit_pre, rail_pre = superpose(pp, pn, pr)
+    precal = []
+    for (pp, pn, pr), drift_pre in sets[1:]:
+        q_outp, q_outn, misfit_pre, rail_pre = superpose(pp, pn, pr)
+        P = lin.linearity([a - b for a, b in zip(q_outp, q_outn)])
+        precal = [("inl_precal_lsb", P.inl_lsb, "LSB"),
+                  ("dnl_precal_lsb", P.dnl_lsb, "LSB"),
+                  ("gain_error_precal_pct", gain_pct(pp), "%")]
+        misfit, rail, drift = max(misfit, misfit_pre), max(rail, rail_pre), max(drift, drift_pre)
 
     s512 = 2 * N_BITS + 2 + CHECK_CODES.index(512)   # deck 2's own state of code 512
     dc_match = max(abs(sp[s512] - f1["ip512"]), abs(sn[s512] - f1["in512"])) / LSB
@@ -604,7 +614,6 @@ def main():
     L = lin.linearity([a - b for a, b in zip(i_outp, i_outn)])
     boundary = max(abs(L.dnl[64 * k]) for k in range(1, 16))  # step into code 64k
     gain = gain_pct(sp)
-    P = lin.linearity([a - b for a, b in zip(q_outp, q_outn)])
 
     # deck 3: the found trims used at the other temperature extreme and
     # supply limit
@@ -633,16 +642,14 @@ def main():
         ("cal_window_step_ps", win_step * 1e12, "ps"),
         ("dc_match_lsb", dc_match, "LSB"),
         ("sum_spread_lsb", spread, "LSB"),
-        ("gate_rail_mv", max(rail, rail_pre, rail_use) * 1000, "mV"),
-        ("superpose_misfit_lsb", max(misfit, misfit_pre, misfit_use), "LSB"),
+        ("gate_rail_mv", max(rail, rail_use) * 1000, "mV"),
+        ("superpose_misfit_lsb", max(misfit, misfit_use), "LSB"),
         ("inl_use_lsb", U.inl_lsb, "LSB"),
         ("dnl_use_lsb", U.dnl_lsb, "LSB"),
         ("use_temp_c", use[0], "C"),
         ("use_vdd_v", use[1], "V"),
-        ("inl_precal_lsb", P.inl_lsb, "LSB"),
-        ("dnl_precal_lsb", P.dnl_lsb, "LSB"),
-        ("gain_error_precal_pct", gain_pct(pp), "%"),
-        ("state_drift_lsb", max(drift, drift_pre, drift_use) / LSB, "LSB"),
+    ] + precal + [
+        ("state_drift_lsb", max(drift, drift_use) / LSB, "LSB"),
         ("code_ref", code_r, "1"),
     ] + [(f"code_m{k}", c, "1") for k, c in enumerate(codes_m)] + [
         ("cpu_cal_min", CPU_S["cal.sp"] / 60, "min"),
@@ -653,9 +660,8 @@ def main():
                           source=source, run=run,
                           csv_path=os.path.join(run_dir, "static_figures.csv"))
 
-    failed = self_check(dc_match, spread, max(misfit, misfit_pre, misfit_use),
-                        max(rail, rail_pre, rail_use),
-                        max(drift, drift_pre, drift_use) / LSB, min(VDD, use[1]))
+    failed = self_check(dc_match, spread, max(misfit, misfit_use), max(rail, rail_use),
+                        max(drift, drift_use) / LSB, min(VDD, use[1]))
     if failed:
         raise BenchError("self-check failed: " + "; ".join(failed))
     return 0

@@ -242,8 +242,9 @@ corner, in three decks of the whole DAC:
    CLKC at 10 MHz, CLK held high; the comparator decides in the 82 decision
    windows under a bounded time step. The trim codes found are read at the
    end; the bench then holds code 512 for 300 ns and reads its currents.
-2. Static states: with the found trims, then with the trims at mid code and
-   RND off (the figures before calibration), 51 states each (code 0 and each
+2. Static states: with the found trims and, at the typical corner, with
+   the trims at mid code and RND off (the figures before calibration), 51
+   states each (code 0 and each
    data bit alone on it, code 1023 and each bit cleared from it, and seven
    codes solved directly), held 1 us each in one transient (Gear, so that
    long steps settle instead of ringing). All 1024 codes are built from
