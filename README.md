@@ -38,57 +38,61 @@ cells/blucaldac.spice.
 
 ## Results
 
-Since this revision the DAC's benches simulate the MSB and reference array
-from its extraction (Magic, wiring capacitance) and the other blocks from
-their schematics: figures of such runs say "extracted array". Figures from
-earlier runs are schematic throughout; none is from the model (not built).
-Each names its run.
+The DAC's benches simulate the MSB and reference array from its extraction
+(Magic, wiring capacitance) and the other blocks from their schematics:
+figures of such runs say "extracted array". Figures from earlier runs are
+schematic throughout; none is from the model (not built). Each names its run.
 
 ### Sign-off run of this revision (extracted array)
 
-`bash .ci/run` on a clean clone of commit 4b57def with an empty HOME, all
+`bash .ci/run` on a clean clone of commit 4820211 with an empty HOME, all
 five corners, 6 fixed mismatch seeds a corner (each sample's
-static_figures.csv; schematic with the extracted array), 93 minutes. Worst of
-the six samples:
+static_figures.csv; schematic with the extracted array), 99.5 minutes (5973
+s). Worst of the six samples:
 
 | row (limit) | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| INL after calibration, LSB (<= 1.0) | 0.351 | 0.267 | 0.494 | 0.594 | 0.723 |
-| DNL after calibration, LSB (<= 0.75) | 0.298 | 0.295 | 0.230 | 0.220 | 0.282 |
+| INL after calibration, LSB (<= 1.0) | 0.351 | 0.334 | 0.384 | 0.599 | 0.712 |
+| DNL after calibration, LSB (<= 0.75) | 0.298 | 0.299 | 0.230 | 0.243 | 0.289 |
+| INL with the codes used at the other temperature and supply, LSB (project row: 1.0) | 0.404 | 0.332 | 0.374 | 0.593 | 0.696 |
+| DNL the same, LSB (project row: 0.75) | 0.311 | 0.441 | 0.301 | 0.440 | 0.422 |
+| INL before calibration, LSB | 0.264 | 0.318 | 0.295 | 0.224 | 0.388 |
+| DNL before calibration, LSB | 0.281 | 0.279 | 0.253 | 0.232 | 0.480 |
 | calibration time, us (<= 20) | 14.43 | 14.43 | 14.43 | 14.43 | 14.43 |
-| gain error, % (-2..2) | -0.38..0.35 | -0.48..0.20 | -0.24..0.09 | -0.30..0.26 | -0.36..0.22 |
-| smallest trim-code margin (1/8 = 0.125 needed) | 0.41 | 0.43 | 0.40 | 0.40 | 0.43 |
-| decisions off one threshold, uV (project row: 10) | 9.89 | 10.66 | 0 | 0 | 0 |
+| gain error after calibration, % (-2..2) | -0.38..0.35 | -0.48..0.36 | -0.27..0.09 | -0.27..0.29 | -0.36..0.22 |
+| gain error before calibration, % | -0.15..0.20 | -0.26..0.16 | -0.38..-0.09 | -0.13..0.16 | 0.03..0.46 |
+| smallest trim-code margin (1/8 = 0.125 needed) | 0.41 | 0.42 | 0.40 | 0.40 | 0.43 |
+| decisions off one threshold, uV (project row: 10) | 0 | 0 | 0 | 0.45 | 0.11 |
 | settle, ns (<= 6) | 2.63 | 3.04 | 3.30 | 2.39 | 2.14 |
 | headroom source / cascode / switch, mV (>= 100) | 281 / 294 / 383 | 319 / 140 / 416 | 246 / 134 / 267 | 198 / 462 / 326 | 272 / 476 / 456 |
 | bias loop phase margin, deg (>= 60) | 97.7 | 103.0 | 96.1 | 92.5 | 98.1 |
 | bias recovery, worst wait, LSB (<= 0.05) | 0.0105 | 0.0097 | 0.0091 | 0.0113 | 0.0119 |
 | comparator decision, ns (<= 5) | 1.53 | 1.64 | 2.29 | 1.59 | 1.06 |
 
-Power 4.95 mW at tt (<= 9). The drawn array's own configuration: SIGNOFF
-PASS (DRC, LVS, extraction, its row, its planted fault). The run ended in
-SIGNOFF FAIL for one row only: the decisions' overlap at ss_cold sample 1,
-10.66 uV against the project's 10 uV (on the schematic it never passed
-2.8 uV); it stands in signoff/pending with its figure since, the cause not
-isolated (doc/failures.md). The stretch row inl_stretch (0.5 LSB) was missed
-at ff_cold sample 6 (0.723 LSB, best-fit 0.418) and at ff_hot (0.594).
+The codes used at the other temperature and supply: 125 C, 1.71 V for the
+codes found at tt and ff_cold; 125 C, 1.89 V for ss_cold; -40 C, 1.89 V for
+ss_hot; -40 C, 1.71 V for ff_hot. Power 4.95 mW at tt (<= 9); comparator
+offset sigma 1.01 mV at tt (<= 1.4); comparator transfer 0 decisions off one
+threshold in all 30 samples; the planted comparator fault caught. The drawn
+array's own configuration: SIGNOFF PASS (DRC, LVS, extraction, its row, its
+planted fault). The run ended in SIGNOFF FAIL on one item only: the pending
+row of the decisions' overlap, under which nothing failed any more (the
+sign-off asks for such a row to go); it is gone from signoff/pending since.
+Calibration lowers INL in some samples and raises it in others (worst over a
+corner 0.712 LSB after against 0.388 before, ff_cold): the trim step is
+0.3125 LSB, and at these matching levels the rounded residues of the 16
+searches (up to half a step each; the reference's common to all 15 MSB
+cells, datasheet section 5) are of the size of the cells' own errors before
+calibration. Not analysed further in this revision. The stretch row inl_stretch
+(0.5 LSB) was missed at ff_hot and ff_cold (0.712 LSB at ff_cold sample 6,
+best-fit 0.440), a note.
 
-### Development runs on the extracted array (one run each)
-
-| bench | figure | tt | ss_hot | ff_cold | run |
-|---|---|---|---|---|---|
-| static | INL / DNL after calibration, LSB, mismatch samples 1 and 2 | 0.233, 0.325 / 0.201, 0.238 | | 0.199, 0.183 / 0.110, 0.130 | signoff sim static --samples 2 |
-| static | gain error, %; calibration time, us | -0.10, +0.35; 14.43 | | +0.18, +0.06; 14.43 | same runs |
-| settle | settling, ns (row: 6) | 2.63 | 3.30 | | signoff sim settle |
-| headroom | source / cascode / switch margin, mV (rows: 100) | 281 / 294 / 383 | 246 / 134 / 267 | | signoff sim headroom |
-| bias_loop | phase margin, deg (row: 60) | 97.7 | | | signoff sim bias_loop |
-| bias_recovery | worst wait, LSB (row: 0.05) | 0.0105 | | | signoff sim bias_recovery |
-| power | mW (row: 9, tt) | 4.95 | | | signoff sim power |
-
-The figures match the schematic's within a few per cent except the bias
-recovery: the drawn trim lines couple to VBN and VBC, and the first
-reference-trim change leaves 0.0105 LSB at the end of its wait against
-0.0007 on the schematic (doc/failures.md).
+Since that run the figures before calibration are taken at tt only (CI time;
+pending precal_corners holds the other corners' development figures), and
+the layout script sorts the extraction's wiring capacitors: their order
+changed from build to build and, at the simulator's Newton tolerance, moved
+one sample's codes by one (doc/failures.md). A rerun may therefore move a
+sample whose decision lay within a few uV of its threshold.
 
 ### Sign-off run of the revision before (schematic)
 
@@ -136,21 +140,24 @@ bias loop phase margin 92 to 105 deg; trim carry without mismatch under
 
 ### Run time (one ngspice thread a run)
 
-CI's sign-off run of the revision before (schematic, clean clone, 8 cores)
-took 108 minutes with the other-temperature deck, which has left the static
-runs since; the landing run after it took 84 minutes, and this revision's
-run on the extracted array 93. CPU-minutes of one run
-on the extracted array, measured on this machine with three or four runs
-beside it: static 13.8 at tt (calibration transient 10.7, DC states 3.1 with
-option noopiter, which took them from 3.9 to 2.2 CPU-minutes alone); 31 to 34
-at ff_cold (transient 17.8 to 20.8, DC states 12.8 to 13.0: there dynamic
-gmin stepping fails on 24 to 30 of the 51 states and true gmin stepping
-solves them); settle about 9.7 (wall time); power about 12;
-bias recovery about 5; comparator 3.4; headroom, comparator transfer, driver,
-comparator offset and bias loop under 0.5 each; trim Monte Carlo 0.2 to 0.5
-a seed; the array's own sign-off (DRC, LVS, extraction, its row and fault)
-about 20. The static bench is over its 5-minute target and CI over its
-40-minute aim (pending static_cost, with the attempts in doc/failures.md).
+CI's sign-off run of commit 4820211 (clean clone, 8 cores) took 99.5
+minutes; the landing runs before it took 84 (schematic) and 91 minutes
+(extracted array). CPU-minutes of one static run in that sign-off run, eight
+runs at once (calibration transient / static states with the found and the
+mid trims / the found trims at the other temperature and supply): tt 12.6 to
+13.0 / 2.9 to 3.2 / 1.4 to 1.6, 17.2 to 17.5 in all; ss_cold 15.8 to 17.9;
+ss_hot 15.2 to 16.6; ff_hot 18.0 to 19.1 (the other temperature there is
+-40 C, 4.1 to 5.1); ff_cold 33.3 to 36.7 (transient 18.9 to 22.4, states
+12.7 to 13.9: 14 Newton iterations a time point there). Since that run the
+mid trims are solved at tt only, which takes about half of the states'
+time off the other corners. Other benches, measured before on this machine
+with three or four runs beside them: settle about 9.7 (wall time); power
+about 12; bias recovery about 5; comparator 3.4; headroom, comparator
+transfer, driver, comparator offset and bias loop under 0.5 each; trim Monte
+Carlo 0.2 to 0.5 a seed; the array's own sign-off (DRC, LVS, extraction, its
+row and fault) about 20. The static bench is over its 5-minute target and CI
+over its 40-minute aim (pending static_cost, with four rounds of attempts in
+doc/failures.md and the analysis of why the target is out of reach).
 
 ### Layout
 
@@ -243,11 +250,18 @@ extraction in the DAC's benches:
 - The 7-bit reference trim has a larger unit and the trims' off-bit switches
   are longer, so both major carries meet their DNL target.
 
+- The static bench holds its states in one transient instead of separate
+  DC solves, and judges the codes found at each corner at the other
+  temperature extreme and supply limit (project rows inl_use, dnl_use).
+- The calibration transient bounds its step ahead of each decision too, so
+  every decision sees a settled input: one threshold serves all 16 searches
+  of every run (project row cal_trip_overlap).
+
 The DAC's benches simulate the drawn array from its extraction.
 
-Not met or not built yet, each with its reason in signoff/pending: the static bench's cost (about 14 CPU-minutes
-a run against 5, so CI takes well over its 40-minute aim); the figures before
-calibration and the codes used at the other temperature and supply in the
-sign-off runs; the model and the agree bench; the logic's
-flow; the edge runs. Design failures met on the way, with cause and fix, are
+Not met or not built yet, each with its reason in signoff/pending: the
+static bench's cost (about 17 CPU-minutes a run at tt against 5, out of
+reach after four rounds of attempts, so CI takes well over its 40-minute
+aim); the figures before calibration at the corners other than tt; the model
+and the agree bench; the logic's flow; the edge runs. Design failures met on the way, with cause and fix, are
 in doc/failures.md; the review table is doc/design_review.rst.
