@@ -149,8 +149,10 @@ mid trims / the found trims at the other temperature and supply): tt 12.6 to
 ss_hot 15.2 to 16.6; ff_hot 18.0 to 19.1 (the other temperature there is
 -40 C, 4.1 to 5.1); ff_cold 33.3 to 36.7 (transient 18.9 to 22.4, states
 12.7 to 13.9: 14 Newton iterations a time point there). Since that run the
-mid trims are solved at tt only, which takes about half of the states'
-time off the other corners. Other benches, measured before on this machine
+mid trims are solved at tt only: on the final code, with four runs on the
+machine, ff_cold samples 1 and 2 took 25.5 and 24.5 CPU-minutes (transient
+18.7 and 16.7, states 6.8, other temperature 1.0) with the figures and codes
+of CI's run, and tt samples 1 and 2 took 14.0 (10.5, 2.3 to 2.5, 1.25). Other benches, measured before on this machine
 with three or four runs beside them: settle about 9.7 (wall time); power
 about 12; bias recovery about 5; comparator 3.4; headroom, comparator
 transfer, driver, comparator offset and bias loop under 0.5 each; trim Monte
