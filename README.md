@@ -88,7 +88,7 @@ calibration. Not analysed further in this revision. The stretch row inl_stretch
 best-fit 0.440), a note.
 
 Since that run the figures before calibration are taken at tt only (CI time;
-pending precal_corners holds the other corners' development figures), and
+the table above holds the other corners' figures of that run), and
 the layout script sorts the extraction's wiring capacitors: their order
 changed from build to build and, at the simulator's Newton tolerance, moved
 one sample's codes by one (doc/failures.md). A rerun may therefore move a
