@@ -140,26 +140,29 @@ bias loop phase margin 92 to 105 deg; trim carry without mismatch under
 
 ### Run time (one ngspice thread a run)
 
-CI's sign-off run of commit 4820211 (clean clone, 8 cores) took 99.5
-minutes; the landing runs before it took 84 (schematic) and 91 minutes
-(extracted array). CPU-minutes of one static run in that sign-off run, eight
-runs at once (calibration transient / static states with the found and the
-mid trims / the found trims at the other temperature and supply): tt 12.6 to
-13.0 / 2.9 to 3.2 / 1.4 to 1.6, 17.2 to 17.5 in all; ss_cold 15.8 to 17.9;
-ss_hot 15.2 to 16.6; ff_hot 18.0 to 19.1 (the other temperature there is
--40 C, 4.1 to 5.1); ff_cold 33.3 to 36.7 (transient 18.9 to 22.4, states
-12.7 to 13.9: 14 Newton iterations a time point there). Since that run the
-mid trims are solved at tt only: on the final code, with four runs on the
-machine, ff_cold samples 1 and 2 took 25.5 and 24.5 CPU-minutes (transient
-18.7 and 16.7, states 6.8, other temperature 1.0) with the figures and codes
-of CI's run, and tt samples 1 and 2 took 14.0 (10.5, 2.3 to 2.5, 1.25). Other benches, measured before on this machine
-with three or four runs beside them: settle about 9.7 (wall time); power
-about 12; bias recovery about 5; comparator 3.4; headroom, comparator
-transfer, driver, comparator offset and bias loop under 0.5 each; trim Monte
-Carlo 0.2 to 0.5 a seed; the array's own sign-off (DRC, LVS, extraction, its
-row and fault) about 20. The static bench is over its 5-minute target and CI
-over its 40-minute aim (pending static_cost, with four rounds of attempts in
-doc/failures.md and the analysis of why the target is out of reach).
+CI's sign-off run of commit 4820211 (clean clone, 8 cores) took 99.5 minutes;
+the landing runs before it took 84 (schematic) and 91 minutes (extracted
+array). CPU-minutes of one static run in that sign-off run, eight runs at once
+(calibration transient / static states with the found and the mid trims / the
+found trims at the other temperature and supply): tt 12.6 to 13.0 / 2.9 to 3.2
+/ 1.4 to 1.6, 17.2 to 17.5 in all; ss_cold 15.8 to 17.9; ss_hot 15.2 to 16.6;
+ff_hot 18.0 to 19.1 (the other temperature there is -40 C, 4.1 to 5.1);
+ff_cold 33.3 to 36.7 (transient 18.9 to 22.4, states 12.7 to 13.9: 14 Newton
+iterations a time point there). Since that run the mid trims are solved at tt
+only: on the final code, with four runs on the machine, ff_cold samples 1 and
+2 took 25.5 and 24.5 CPU-minutes (transient 18.7 and 16.7, states 6.8, other
+temperature 1.0) with the figures and codes of CI's run, and tt samples 1 and
+2 took 14.0 (10.5, 2.3 to 2.5, 1.25). Every bench in that run, summed over its
+runs (wall minutes of each one-thread run from its files' times, eight runs at
+once, so close to its CPU-minutes): static 650 (30 runs), settle 43.0 (5),
+bias recovery 21.5 (5), power 17.2 (1), comparator 14.3 (5), trim Monte Carlo
+14.2 (45), comparator transfer 5.6 (30), comparator offset 2.5 (20), driver
+2.4 (5), headroom 1.9 (5), bias loop 0.6 (5), logic 0.1: 773 in all, 97
+minutes on 8 cores; the array's own sign-off (DRC, LVS, extraction, its row
+and fault) ran beside it, about 8 minutes. The static bench is over its
+5-minute target and CI over its 40-minute aim (pending static_cost, with four
+rounds of attempts in doc/failures.md and the analysis of why the target is
+out of reach).
 
 ### Layout
 
