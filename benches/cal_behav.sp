@@ -85,14 +85,17 @@ CLP OUTP 0 1p
 CLN OUTN 0 1p
 
 * comparator: decision V(OUTP) - V(OUTN) + vos > 0, latch transparent while
-* CLKC is low (enable = not CLKC), holds while high; 2 ns to CMP plus a 1 ns
-* ramp, inside the 5 ns of the logic's header (rtl/bcd_cal.sv)
+* CLKC is low and STB is high (enable = not CLKC and STB), holds otherwise;
+* 2 ns to CMP plus a 1 ns ramp, inside the 5 ns of the logic's header
+* (rtl/bcd_cal.sv)
 Bcd cdec 0 V={vdd}*u(v(OUTP)-v(OUTN)+{vos})
-acmp_in [cdec CLKC] [cmp_d clkc_d] cmp_adc
+acmp_in [cdec CLKC STB] [cmp_d clkc_d stb_d] cmp_adc
 .model cmp_adc adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 acmp_inv clkc_d clkc_n cmp_inv
 .model cmp_inv d_inverter (rise_delay=10p fall_delay=10p)
-acmp_lat cmp_d clkc_n null null cmp_q cmp_qn cmp_lat
+acmp_and [clkc_n stb_d] cmp_en cmp_and
+.model cmp_and d_and (rise_delay=10p fall_delay=10p)
+acmp_lat cmp_d cmp_en null null cmp_q cmp_qn cmp_lat
 .model cmp_lat d_dlatch (data_delay=1n enable_delay=1n set_delay=1n reset_delay=1n
 + rise_delay=1n fall_delay=1n ic=0)
 acmp_out [cmp_q] [CMP] cmp_dac

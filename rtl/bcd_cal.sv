@@ -18,7 +18,10 @@
 //                           swapped in
 //   16 cycles later         DONE = 1 (and ERR)
 // so DONE rises at E(16 + 7N + 15(2 + 5N) + 16): E144 at N = 1, E1374 at
-// N = 16 (datasheet section 5).
+// N = 16 (datasheet section 5). STB is high from the edge before each used
+// sample to that sample's edge (E16 .. E(16+7N), and S+2 .. S+2+5N for each
+// cell), so the comparator decides only in the low CLKC phases whose result
+// the logic takes.
 //
 // Hazard: RST_N asserts asynchronously at any time, but its release is taken
 // at the next rising edge with no synchronizer: it must be released with
@@ -31,6 +34,7 @@ module bcd_cal_core (
   input  logic        navg,     // 0: N = 1, 1: N = 16 comparisons a bit
   input  logic        cmp,      // 1 when I(OUTP) < I(OUTN) (the IP's interface)
   output logic        cal,
+  output logic        stb,      // strobe: the comparator decides this cycle
   output logic [22:0] en,
   output logic [74:0] trim_m,   // cell k: trim_m[5k+4:5k]
   output logic [6:0]  trim_r,
@@ -123,6 +127,7 @@ module bcd_cal_core (
       kcell  <= 4'd0;
       n16    <= 1'b0;
       cal    <= 1'b1;
+      stb    <= 1'b0;
       en     <= EN_PARK;
       trim_m <= {15{TM_MID}};
       trim_r <= TR_MID;
@@ -144,6 +149,7 @@ module bcd_cal_core (
           // E1..E16
           if (cnt == 4'd15) begin
             st   <= ST_REFS;
+            stb  <= 1'b1;
             bitn <= 3'd6;
             rep  <= 4'd0;
             ones <= 5'd0;
@@ -164,6 +170,7 @@ module bcd_cal_core (
               // binary group and dummy parked, cell 0 to OUTP, reference
               // stays on OUTN
               rnd[15] <= 1'b1;
+              stb     <= 1'b0;
               kcell   <= 4'd0;
               en      <= 23'h008001;
               cnt     <= 4'd0;
@@ -175,6 +182,7 @@ module bcd_cal_core (
           // 2 cycles after each swap
           if (cnt == 4'd1) begin
             st   <= ST_CELLS;
+            stb  <= 1'b1;
             bitn <= 3'd4;
             rep  <= 4'd0;
             ones <= 5'd0;
@@ -191,6 +199,7 @@ module bcd_cal_core (
             if (bitn != 3'd0) bitn <= bitn - 3'd1;
             else begin
               rnd[kcell] <= 1'b1;  // after the search, not before
+              stb        <= 1'b0;
               cnt        <= 4'd0;
               if (kcell == 4'd14) begin
                 // step 5: normal
@@ -221,12 +230,12 @@ module bcd_cal_core (
 endmodule
 
 // Packed top of the IP's interface: din = {CMP, NAVG, RST_N, CLKC};
-// dout = {ERR, DONE, RND[15:0], TRIM_R[6:0], TRIM_M[74:0], EN[22:0], CAL}.
+// dout = {STB, ERR, DONE, RND[15:0], TRIM_R[6:0], TRIM_M[74:0], EN[22:0], CAL}.
 module bcd_cal (
   input  logic [3:0]   din,
-  output logic [123:0] dout
+  output logic [124:0] dout
 );
-  logic        cal, done, err;
+  logic        cal, stb, done, err;
   logic [22:0] en;
   logic [74:0] trim_m;
   logic [6:0]  trim_r;
@@ -234,10 +243,10 @@ module bcd_cal (
 
   bcd_cal_core u_core (
     .clkc(din[0]), .rst_n(din[1]), .navg(din[2]), .cmp(din[3]),
-    .cal, .en, .trim_m, .trim_r, .rnd, .done, .err
+    .cal, .stb, .en, .trim_m, .trim_r, .rnd, .done, .err
   );
 
-  assign dout = {err, done, rnd, trim_r, trim_m, en, cal};
+  assign dout = {stb, err, done, rnd, trim_r, trim_m, en, cal};
 endmodule
 
 // Top for the d_cosim library only (Makefile, target cosim); the
@@ -246,10 +255,10 @@ endmodule
 // `ngspice vlnggen` compiles in (verilator_shim.cpp, ngspice-45) takes no
 // wide port of Verilator (over 64 bits: VL_OUTW, a compile error) and reads
 // each output bit as (1 << i), an int, so a port wider than 31 bits loses
-// or garbles its top bits. dout is therefore split into four 31-bit words;
-// d_cosim lists the outputs word by word in declaration order, each word
-// MSB first, so the instance's output list is dout[123] down to dout[0] and
-// its input list din[3] down to din[0].
+// or garbles its top bits. dout is therefore split into a 1-bit word (STB)
+// and four 31-bit words; d_cosim lists the outputs word by word in
+// declaration order, each word MSB first, so the instance's output list is
+// dout[124] down to dout[0] and its input list din[3] down to din[0].
 // Start-up: the compiled model is two-state and starts with every flop at 0
 // and RST_N already low, so it sees no falling RST_N edge and would show
 // all-zero outputs (CAL = 0, trims 0) until the first clock. Here the
@@ -262,18 +271,19 @@ endmodule
 `ifdef VERILATOR
 module bcd_cal_cosim (
   input  logic [3:0]  din,
+  output logic        dout4,    // dout[124]
   output logic [30:0] dout3,    // dout[123:93]
   output logic [30:0] dout2,    // dout[92:62]
   output logic [30:0] dout1,    // dout[61:31]
   output logic [30:0] dout0     // dout[30:0]
 );
   // reset state of step 1 (datasheet section 5), in the
-  // dout map: ERR, DONE, RND = 0, TRIM_R = 64, TRIM_M = 16, EN = 0, CAL = 1
-  localparam logic [123:0] DOUT_RESET =
-    {1'b0, 1'b0, 16'h0000, 7'd64, {15{5'd16}}, 23'h000000, 1'b1};
+  // dout map: STB, ERR, DONE, RND = 0, TRIM_R = 64, TRIM_M = 16, EN = 0, CAL = 1
+  localparam logic [124:0] DOUT_RESET =
+    {1'b0, 1'b0, 1'b0, 16'h0000, 7'd64, {15{5'd16}}, 23'h000000, 1'b1};
 
   logic         armed;          // 0 until the first rising CLKC edge
-  logic [123:0] dout_core, dout;
+  logic [124:0] dout_core, dout;
 
   always_ff @(posedge din[0]) armed <= 1'b1;
 
@@ -281,6 +291,6 @@ module bcd_cal_cosim (
                  .dout(dout_core));
 
   assign dout = armed ? dout_core : DOUT_RESET;
-  assign {dout3, dout2, dout1, dout0} = dout;
+  assign {dout4, dout3, dout2, dout1, dout0} = dout;
 endmodule
 `endif

@@ -3,7 +3,8 @@
 // ------------------------------------------------------------------------------
 // Around the packed top bcd_cal: a behavioural DAC of known cell errors (LSB)
 // and a comparator with an offset x (a current, LSB): CMP = 1 when
-// I(OUTP) < I(OUTN) + x, evaluated 5 ns after the falling CLKC edge.
+// I(OUTP) < I(OUTN) + x, evaluated 5 ns after a falling CLKC edge with STB
+// high; with STB low CMP holds, as the comparator's latch does.
 // Expected codes come from a direct scan over all codes, not from a SAR, so
 // the search is checked against an independent reading of datasheet section 5.
 // Fixed seeds. Last line: "N passed, N failed"; exit code 1 on any failure.
@@ -14,7 +15,7 @@ module tb_bcd_cal;
 
   // ---------------------------------------------------------------- DUT
   logic         clkc = 1'b0, rst_n = 1'b0, navg = 1'b0, cmp = 1'b0;
-  logic [123:0] dout;
+  logic [124:0] dout;
   bcd_cal dut (.din({cmp, navg, rst_n, clkc}), .dout(dout));
 
   wire        cal    = dout[0];
@@ -24,6 +25,7 @@ module tb_bcd_cal;
   wire [15:0] rnd    = dout[121:106];
   wire        done   = dout[122];
   wire        err    = dout[123];
+  wire        stb    = dout[124];
 
   always #50 clkc = ~clkc;      // CLKC 10 MHz, rising edges at 100 ns k + 50
 
@@ -38,7 +40,7 @@ module tb_bcd_cal;
   real e_ref, e_m[15], e_b[6], e_d, x_off, sigma;
   int  mode;                    // 0 DAC, 1 stuck 0, 2 stuck 1, 3 pattern
   logic [15:0] pattern;         // mode 3: CMP of cycle c is pattern[c % 16]
-  int  cyc;                     // falling edges since release
+  int  cyc;                     // strobed falling edges since release
   int  seed;
 
   localparam int M_DAC = 0, M_ST0 = 1, M_ST1 = 2, M_PAT = 3;
@@ -71,7 +73,7 @@ module tb_bcd_cal;
     return en[15] ? i_ref(trim_r, rnd[15]) : 0.0;
   endfunction
 
-  always @(negedge clkc) begin
+  always @(negedge clkc) if (stb === 1'b1) begin : cmp_model
     int c;
     real n;
     c = cyc;
@@ -114,6 +116,7 @@ module tb_bcd_cal;
   int  nn;                      // N of the running case
   int  sched_err;
   int  done_edge;
+  int  n_stb;                   // edges after which STB was high
   int  tr_saved, tm_saved[15];
   string first_err;
 
@@ -137,7 +140,7 @@ module tb_bcd_cal;
       begin
         logic [22:0] en_x;
         logic [15:0] rnd_x;
-        logic        cal_x;
+        logic        cal_x, stb_x;
         int          fin;
         fin = cell_end(14);
         if (edge_n < ref_end()) begin
@@ -154,6 +157,12 @@ module tb_bcd_cal;
         if (en !== en_x)   sched_fail($sformatf("EN %h, expected %h", en, en_x));
         if (rnd !== rnd_x) sched_fail($sformatf("RND %h, expected %h", rnd, rnd_x));
         if (cal !== cal_x) sched_fail($sformatf("CAL %b", cal));
+        // STB: high after E(n) when the sample at E(n+1) is used
+        stb_x = (edge_n >= 16 && edge_n < ref_end());
+        for (int k = 0; k < 15; k++)
+          if (edge_n >= cell_start(k) + 2 && edge_n < cell_end(k)) stb_x = 1'b1;
+        if (stb !== stb_x) sched_fail($sformatf("STB %b, expected %b", stb, stb_x));
+        if (stb === 1'b1) n_stb++;
         if (done !== (edge_n >= fin + 16)) sched_fail($sformatf("DONE %b", done));
         if (done === 1'b1 && done_edge < 0) done_edge = edge_n;
         // TRIM_R: mid code until its first decision (E17), frozen from the
@@ -182,7 +191,7 @@ module tb_bcd_cal;
   endtask
 
   function automatic bit is_reset_state();
-    return cal === 1'b1 && en === 23'h0 && trim_m === {15{5'd16}} &&
+    return cal === 1'b1 && stb === 1'b0 && en === 23'h0 && trim_m === {15{5'd16}} &&
            trim_r === 7'd64 && rnd === 16'h0 && done === 1'b0 &&
            err === 1'b0;
   endfunction
@@ -197,7 +206,7 @@ module tb_bcd_cal;
     nn    = n16 ? 16 : 1;
     #200;
     @(posedge clkc); #30;
-    edge_n = -1; sched_err = 0; done_edge = -1; cyc = 0; first_err = "";
+    edge_n = -1; sched_err = 0; done_edge = -1; cyc = 0; first_err = ""; n_stb = 0;
     mon_on = 1'b1;
     rst_n  = 1'b1;
     for (int i = 0; i < 2000 && done !== 1'b1; i++) @(posedge clkc);
@@ -243,9 +252,9 @@ module tb_bcd_cal;
     expect_codes();
     run_cal(n16);
     ok = codes_match() && done === 1'b1 && err === any_end_code() &&
-         done_edge == cyc_x && sched_err == 0;
-    report(name, ok, $sformatf("N=%0d got %s expected %s ERR=%b DONE at E%0d%s",
-           n16 ? 16 : 1, codes_str(), exp_str(), err, done_edge,
+         done_edge == cyc_x && sched_err == 0 && n_stb == 82 * (n16 ? 16 : 1);
+    report(name, ok, $sformatf("N=%0d got %s expected %s ERR=%b DONE at E%0d, %0d strobes%s",
+           n16 ? 16 : 1, codes_str(), exp_str(), err, done_edge, n_stb,
            sched_str()));
   endtask
 
