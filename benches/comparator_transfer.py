@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import static  # noqa: E402
-from static import ROOT, BenchError, T_CLKC, T_EDGE, wrap  # noqa: E402
+from static import ROOT, BenchError, T_CLKC, T_EDGE, T_RISE, wrap  # noqa: E402
 
 sys.path.insert(0, ROOT)
 from blucaldac import results  # noqa: E402
@@ -67,10 +67,13 @@ def deck():
         "CLN OUTN 0 1p",
         "CWP OUTP VSS 60f",
         "CWN OUTN VSS 60f",
-        "XCMP OUTP OUTN CLKC CAL CMP VDDA VSS bcd_comparator",
+        "XCMP OUTP OUTN CLKC CAL STB CMP VDDA VSS bcd_comparator",
         "VCAL CAL 0 {vdd}",
-        "* CLKC as in calibration; high (comparator in reset) at the operating point",
-        f"VCLKC CLKC 0 PULSE({{vdd}} 0 {T_CLKC:g} {T_EDGE:g} {T_EDGE:g}"
+        "* every cycle decides: STB high",
+        "VSTB STB 0 {vdd}",
+        "* CLKC as in calibration (1 ns falling, 0.5 ns rising edges); high",
+        "* (comparator in reset) at the operating point",
+        f"VCLKC CLKC 0 PULSE({{vdd}} 0 {T_CLKC:g} {T_EDGE:g} {T_RISE:g}"
         f" {T_CLKC / 2 - T_EDGE:g} {T_CLKC:g})",
         "* CMP read as the logic reads it (and the same XSPICE step settings)",
         "acmp [CMP] [cmpd] cmpadc",

@@ -14,7 +14,7 @@ import os
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 TOP_PORTS = ([f"T{i}" for i in range(15)] + [f"B{i}" for i in range(6)]
-             + ["CLK", "CLKC", "IREF", "CAL"] + [f"EN{i}" for i in range(23)]
+             + ["CLK", "CLKC", "IREF", "CAL", "STB"] + [f"EN{i}" for i in range(23)]
              + [f"TM{i}" for i in range(75)] + [f"TR{i}" for i in range(7)]
              + [f"RND{i}" for i in range(16)] + ["CMP", "OUTP", "OUTN", "VDDA", "VSS"])
 DATA = [f"T{k}" for k in range(15)] + [f"B{j}" for j in range(6)]
@@ -98,8 +98,8 @@ def running_clocks():
 
 def idle_controls():
     """Calibration idle: CAL = 0, normal enables, trims at mid code, RND off."""
-    d = ["* calibration idle: CAL = 0, normal enables, trims at mid code, RND off",
-         "VCAL CAL 0 0"]
+    d = ["* calibration idle: CAL = 0, STB = 0, normal enables, trims at mid code,",
+         "* RND off", "VCAL CAL 0 0", "VSTB STB 0 0"]
     d += [f"VEN{k} EN{k} 0 {level(EN_NORM[k])}" for k in range(23)]
     d += [f"VTM{i} TM{i} 0 {level(i % 5 == 4)}" for i in range(75)]
     d += [f"VTR{i} TR{i} 0 {level(i == 6)}" for i in range(7)]
@@ -385,7 +385,8 @@ def recovery_deck():
             "* under trim, normal use, then a full-scale code step. Each wait's error\n"
             "* is VBN and VBC at its end against their value 1 us later, in\n"
             "* LSB-equivalent at full scale.")
-    d += ["VCLK CLK 0 {vdd}", "VCLKC CLKC 0 {vdd}"]
+    d += ["VCLK CLK 0 {vdd}", "VCLKC CLKC 0 {vdd}", "* no decision: the comparator's strobe low",
+          "VSTB STB 0 0"]
     # control levels over time
     state = {"CAL": 0, "EN": EN_NORM, "code": 1023, "TR": 64}
     state.update({f"TM{k}": 16 for k in range(15)})

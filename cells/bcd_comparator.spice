@@ -2,9 +2,12 @@
 * bcd_comparator.spice: preamplifier, StrongARM and SR latch
 * ------------------------------------------------------------------------------
 * Q = 1 when V(INP) > V(INN). CLKC is inverted inside: the StrongARM
-* evaluates while CLKC is low and Q holds through the next rising edge.
-* CAL = 0 keeps the StrongARM in reset and the preamplifier's bias off: every
+* evaluates while CLKC is low and STB is high, and Q holds through the next
+* rising edge and through every cycle with STB low. STB = 0 keeps the
+* StrongARM in reset; CAL = 0 keeps the preamplifier's bias off too: every
 * node static, nothing kicks OUTP/OUTN in use (datasheet section 4.8).
+* STB changes only while CLKC is high (the logic's flops, rising CLKC edge),
+* so the gate never cuts an evaluation short.
 * Why a preamplifier: the inputs sit 25 to 120 mV below VDD in calibration,
 * where an NMOS StrongARM pair has a gain of about 1.5 before the latch and
 * gave 3.1 mV offset sigma (first cut). The preamplifier's pair runs near weak
@@ -21,7 +24,7 @@
 * its bandwidth to 23-34 MHz.
 * Junctions: wf = w/nf, ad = ceil(nf/2)*wf*0.29, as = (floor(nf/2)+1)*wf*0.29,
 * pd = 2*ceil(nf/2)*(wf+0.29), ps = 2*(floor(nf/2)+1)*(wf+0.29).
-.subckt bcd_comparator INP INN CLKC CAL Q VDD VSS
+.subckt bcd_comparator INP INN CLKC CAL STB Q VDD VSS
 
 * ---- preamplifier, on only while CAL = 1 (CALB low) ----
 XMBS NBR CALB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias switch, closed while CAL = 1 (drops under 10 mV)
@@ -38,13 +41,15 @@ XMC2 VSS PP VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=7 nf=1 ad=2.03 as=2.03 pd=14.5
 XRL1 VDD PN VSS sky130_fd_pr__res_high_po_1p41 l=57.7 $ 13.6 kohm load; 1.41 um wide for 0.23 % matching
 XRL2 VDD PP VSS sky130_fd_pr__res_high_po_1p41 l=57.7 $ matched to XRL1
 
-* ---- clock gating: CKI = not(CLKC) and CAL (high = evaluate) ----
+* ---- clock gating: CKI = not(CLKC) and STB (high = evaluate) ----
 XMCA1 CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ CAL inverter, minimum-ish: static input
 XMCA2 CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* NOR(CLKC, CALB): series PMOS twice the width of a single inverter PMOS
+XMSA1 STBB STB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ STB inverter, as the CAL one: STB moves only while CLKC is high
+XMSA2 STBB STB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NOR(CLKC, STBB): series PMOS twice the width of a single inverter PMOS
 XMNO1 CKE CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ NOR pull-down, CLKC high forces reset
-XMNO2 CKE CALB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ NOR pull-down, CAL = 0 forces reset
-XMNO3 NOM CALB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up, 2x for the stack
+XMNO2 CKE STBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ NOR pull-down, STB = 0 forces reset
+XMNO3 NOM STBB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up, 2x for the stack
 XMNO4 CKE CLKC NOM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CLKC next to the output: fast falling-edge response
 * two-inverter buffer to the tail and the four reset devices (about 25 fF)
 XMB1 CKEB CKE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ first buffer, fan-out about 3

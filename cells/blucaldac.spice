@@ -9,8 +9,8 @@
 * down the binary cells, and 0.42 um for the 1 LSB cell and the dummy.
 * CWP/CWN: estimated output bus load (23 switch pairs), not drawn yet.
 .subckt blucaldac T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2
-+ B3 B4 B5 CLK CLKC IREF CAL EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11
-+ EN12 EN13 EN14 EN15 EN16 EN17 EN18 EN19 EN20 EN21 EN22 TM0 TM1 TM2 TM3 TM4
++ B3 B4 B5 CLK CLKC IREF CAL STB EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10
++ EN11 EN12 EN13 EN14 EN15 EN16 EN17 EN18 EN19 EN20 EN21 EN22 TM0 TM1 TM2 TM3 TM4
 + TM5 TM6 TM7 TM8 TM9 TM10 TM11 TM12 TM13 TM14 TM15 TM16 TM17 TM18 TM19 TM20
 + TM21 TM22 TM23 TM24 TM25 TM26 TM27 TM28 TM29 TM30 TM31 TM32 TM33 TM34 TM35
 + TM36 TM37 TM38 TM39 TM40 TM41 TM42 TM43 TM44 TM45 TM46 TM47 TM48 TM49 TM50
@@ -54,7 +54,7 @@ XD20 B4 CAL EN20 CK S20 OUTP OUTN VDD VSS bcd_driver wsw=4
 XD21 B5 CAL EN21 CK S21 OUTP OUTN VDD VSS bcd_driver wsw=8
 XD22 VSS CAL EN22 CK S22 OUTP OUTN VDD VSS bcd_driver wsw=0.42
 XLOAD OUTP OUTN VDD VSS bcd_load
-XCMP OUTP OUTN CLKC CAL CMP VDD VSS bcd_comparator
+XCMP OUTP OUTN CLKC CAL STB CMP VDD VSS bcd_comparator
 * estimated wire loads (go when the layout comes)
 CWP OUTP VSS 60f
 CWN OUTN VSS 60f
