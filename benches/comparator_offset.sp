@@ -9,8 +9,10 @@
 * point. The search assumes a monotonic comparator (comparator_transfer
 * bench).
 VDD vdd 0 {vdd}
-VCLKC clkc 0 PULSE({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
+* CLKC as in calibration: deciding (falling) edge 1 ns, rising edge 0.5 ns
+VCLKC clkc 0 PULSE({vdd} 0 50n 1n 0.5n 49n 100n)
 VCAL cal 0 {vdd}
+VSTB stb 0 {vdd}
 VWIN win 0 PULSE(0 1 80n 0.5n 0.5n 9.5n 100n)
 VSTP stp 0 PWL(0 0.008 1e-07 0.008 1e-07 0.004 2e-07 0.004 2e-07 0.002 3e-07 0.002 3e-07 0.001 4e-07 0.001 4e-07 0.0005 5e-07 0.0005 5e-07 0.00025 6e-07 0.00025 6e-07 0.000125 7e-07 0.000125 7e-07 6.25e-05 8e-07 6.25e-05 8e-07 3.125e-05 9e-07 3.125e-05 9e-07 1.5625e-05 1e-06 1.5625e-05 1e-06 7.8125e-06 1.1e-06 7.8125e-06 1.1e-06 3.90625e-06 1.2e-06 3.90625e-06 1.2e-06 1.95313e-06 1.3e-06 1.95313e-06 1.3e-06 9.76563e-07 1.4e-06 9.76563e-07)
 BI 0 vd I = v(win)*v(stp)/10n*(v(q) > {vdd/2} ? -1 : 1)
@@ -22,7 +24,7 @@ RP sp inp 200
 RN sn inn 200
 CP inp 0 1p
 CN inn 0 1p
-X1 inp inn clkc cal q vdd 0 bcd_comparator
+X1 inp inn clkc cal stb q vdd 0 bcd_comparator
 CQ q 0 5f
 .ic v(vd)=0
 .save v(vd) v(q)
