@@ -60,8 +60,10 @@ SIGNOFF ?= signoff
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 
+# One calibration at tt without mismatch, its phases shown as they come, then
+# the figures and build/run/static_tt.png.
 run: setup cosim layout
-	$(SIGNOFF) sim signoff/blucaldac.toml static --corner tt
+	$(PYTHON) benches/main_run.py
 
 decks:
 	$(PYTHON) benches/make_decks.py

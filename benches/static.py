@@ -12,6 +12,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -27,9 +28,15 @@ I_REF = 31.25e-6
 LSB = I_REF / 16.0
 NAVG = 0                    # N = 1: transient devices are noiseless
 
-# calibration clock: CLKC rises at 50 + 100 m ns and falls at 100 m ns (1 ns edges)
+# calibration clock: CLKC rises at 50 + 100 m ns (0.5 ns edge) and falls at
+# 100 m ns (1 ns edge, the deciding one). A 1 ns rising ramp held the
+# comparator's clock gate in its linear region at ff_cold, where ngspice rang
+# from point to point through it (289 Newton iterations an edge against 45 at
+# tt); 0.5 ns cures it, and the comparator bench shows the circuit itself
+# decides alike with 0.5, 1 and 2 ns edges (datasheet section 10).
 T_CLKC = 100e-9
-T_EDGE = 1e-9
+T_EDGE = 1e-9               # falling edge
+T_RISE = 0.5e-9             # rising edge
 T_RELEASE = 0.32e-6         # RST_N released after three CLKC cycles: the logic
                             # takes its reset state at a rising CLKC edge
 T_E0 = 0.35e-6              # E0, the first rising CLKC edge with RST_N high
@@ -82,7 +89,7 @@ NCELL = 23
 TRIM_BITS = [5] * 15 + [7]  # cells 0..14 MSB, 15 reference
 
 TOP_PORTS = ([f"T{i}" for i in range(15)] + [f"B{i}" for i in range(6)]
-             + ["CLK", "CLKC", "IREF", "CAL"] + [f"EN{i}" for i in range(23)]
+             + ["CLK", "CLKC", "IREF", "CAL", "STB"] + [f"EN{i}" for i in range(23)]
              + [f"TM{i}" for i in range(75)] + [f"TR{i}" for i in range(7)]
              + [f"RND{i}" for i in range(16)] + ["CMP", "OUTP", "OUTN", "VDDA", "VSS"])
 TRIMS = ([f"TM{i}" for i in range(75)] + [f"TR{i}" for i in range(7)]
@@ -103,7 +110,7 @@ DC_MATCH_LSB = 0.02         # deck 2's code 512 against deck 1's settled current
 MISFIT_LSB = 0.02           # construction against the directly solved codes
 SUM_SPREAD_LSB = 0.5        # I(OUTP) + I(OUTN) about its mean, every code
 DRIFT_LSB = 0.002           # a state's differential current over its hold's last quarter
-PRECAL_CORNERS = ("tt",)    # figures before calibration (datasheet's typical values)
+PRECAL_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")   # figures before calibration
 GATE_RAIL_FRAC = 0.05       # switch gate from its rail, of the lowest supply
 DONE_SLIP = 5e-9            # DONE against its schedule
 
@@ -121,6 +128,16 @@ def wrap(head, items, width=78):
         cur += " " + it
     out.append(cur)
     return "\n".join(out)
+
+
+def event_rises():
+    """Rising CLKC edges (n of E(n)) at which the logic's outputs change at
+    N = 1: E0 (enables), E16 to E23 (STB, the reference search), for each
+    cell k E(25 + 7k) to E(30 + 7k) (STB, its search, the swap), E144
+    (DONE). At the others only the logic's counters move."""
+    cycles = [0] + list(range(16, 24))
+    cycles += [25 + 7 * k + i for k in range(15) for i in range(6)]
+    return cycles + [CAL_CYCLES]
 
 
 def decision_edges():
@@ -143,7 +160,7 @@ def quiet_points():
     return [QUIET_START + k * QUIET_BREAK for k in range(n + 1)]
 
 
-def step_control(edges):
+def step_control(edges, corners=()):
     """The simulator options and sources that bound the time step ahead of
     and inside the decision window of each falling CLKC edge in edges:
     breakpoints from QUIET_START to QUIET_STOP and at the window's start, and
@@ -153,9 +170,12 @@ def step_control(edges):
              f"* step bound: a breakpoint every {QUIET_BREAK * 1e9:g} ns from"
              f" {-QUIET_START * 1e9:g} to {-QUIET_STOP * 1e9:g} ns before each falling",
              "* CLKC edge that carries a decision and one at its window's start;",
+             "* at the corners of the CLKC edges where something happens;",
              f"* from {WINDOW_START * 1e9:g} to {WINDOW_STOP * 1e9:g} ns after it"
              " the dummy capacitors' truncation error"]
-    pts = [f"{t + w:.6e} 0" for t in edges for w in quiet_points() + [WINDOW_START]]
+    bps = sorted({round(t + w, 15) for t in edges for w in quiet_points() + [WINDOW_START]}
+                 | {round(t, 15) for t in corners})
+    pts = [f"{t:.6e} 0" for t in bps]
     lines += [wrap("VSTEP STEP 0 PWL(", pts + [")"]), "RSTEP STEP 0 1k"]
     env = ["0,0,"]
     for t in edges:
@@ -170,6 +190,38 @@ def step_control(edges):
                   f"*cos({BOUND_W:g}*time-{np.pi * k / 3:.6f})",
                   f"CSTEPQ{k} STEPQ{k} 0 {BOUND_C:g}"]
     return lines
+
+
+def clkc_lines():
+    """CLKC as a B source of time, which sets no breakpoints: CLKC_PULSES
+    cycles, then low (the comparator idles and the logic with it after the
+    edge that raises DONE). Breakpoints are set only at the corners of the
+    rising edges where the logic's outputs change and of the falling edges
+    that carry a decision (step_control()): at every other corner ngspice
+    restarted its step at first order and took some 15 points to climb back,
+    and in those cycles STB is low, so CLKC reaches only the logic's counters
+    and the comparator's clock gate, which STB holds."""
+    pts = ["0,0,"]
+    for m in range(CLKC_PULSES):
+        tr = T_CLKC / 2 + m * T_CLKC
+        pts += [f"{tr:.6e},0,", f"{tr + T_RISE:.6e},1,",
+                f"{tr + T_CLKC / 2:.6e},1,", f"{tr + T_CLKC / 2 + T_EDGE:.6e},0,"]
+    # pwl() of a B source extrapolates its last segment: end on a flat one
+    pts.append(f"{T_STOP + 1e-6:.6e},0)")
+    return ["* CLKC: 0.5 ns rising and 1 ns falling edges; no breakpoints of its own",
+            wrap("BCLKC CLKC 0 V = {vdd}*pwl(time,", pts)]
+
+
+def clkc_corners():
+    """Breakpoints of CLKC: both corners of each rising edge in event_rises()
+    and of each falling edge in decision_edges()."""
+    out = []
+    for n in event_rises():
+        tr = T_E0 + n * T_CLKC
+        out += [tr, tr + T_RISE]
+    for tf in decision_edges():
+        out += [tf, tf + T_EDGE]
+    return out
 
 
 def common_lines(title):
@@ -208,10 +260,7 @@ def deck_calibration(logic_text):
     d += [
         "* the logic, through d_cosim",
         logic_text,
-        "* CLKC stops low after the edge that raises DONE: with CAL = 0 the",
-        "* comparator is held in reset and the logic idles",
-        f"VCLKC CLKC 0 PULSE(0 {{vdd}} {T_CLKC / 2:g} {T_EDGE:g} {T_EDGE:g}"
-        f" {T_CLKC / 2 - T_EDGE:g} {T_CLKC:g} {CLKC_PULSES})",
+    ] + clkc_lines() + [
         f"VRST RST_N 0 PWL(0 0 {T_RELEASE} 0 {T_RELEASE + 1e-9} {{vdd}})",
         f"VNAVG NAVG 0 {'{vdd}' if NAVG else 0}",
     ]
@@ -225,7 +274,7 @@ def deck_calibration(logic_text):
              "v(OUTP)", "v(OUTN)"] + LOAD_PROBES["ip"] + LOAD_PROBES["in"]
     saves += [f"v({n})" for n in TRIMS]
     d.append(wrap(".save", saves))
-    d += step_control(decision_edges())
+    d += step_control(decision_edges(), clkc_corners())
     d += [
         ".control",
         f"tran 10n {T_STOP} 0 {TMAX}",
@@ -489,6 +538,16 @@ def self_check(dc_match, spread, misfit, rail, drift, vdd_low):
 
 FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 CPU_S = {}                  # CPU seconds of each deck
+PHASES = {"cal.sp": "calibration transient", "states.sp": "static states",
+          "use.sp": "found trims at the other temperature and supply"}
+
+
+def progress(run_dir, text):
+    """One line of progress, as it happens, to progress.log in the run folder
+    (the main job shows it while the bench runs)."""
+    line = f"{time.strftime('%H:%M:%S')} {text}"
+    with open(os.path.join(run_dir, "progress.log"), "a") as f:
+        f.write(line + "\n")
 
 
 def run_ngspice(run_dir, deck_name, text, wanted):
@@ -496,12 +555,17 @@ def run_ngspice(run_dir, deck_name, text, wanted):
     with open(path, "w") as f:
         f.write(text)
     log = path[:-3] + ".log"
+    progress(run_dir, f"{PHASES.get(deck_name, deck_name)}: started")
+    t0 = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as f:
         rc = subprocess.call(["ngspice", "-b", deck_name], cwd=run_dir,
                              stdout=f, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     CPU_S[deck_name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    progress(run_dir, f"{PHASES.get(deck_name, deck_name)}: ended (exit {rc}),"
+                      f" {(time.time() - t0) / 60:.1f} minutes,"
+                      f" {CPU_S[deck_name] / 60:.1f} CPU-minutes")
     with open(log) as f:
         lines = f.read().splitlines()
     errors = [ln for ln in lines if re.search(r"\berror\b", ln, re.I)
@@ -585,9 +649,7 @@ def main():
                          f" {win_step * 1e12:.1f} ps (at most {WINDOW_STEP * 1e12:g})")
     dec_bad, dec_gap = threshold_misses([d[0] for d in dec], [d[1] for d in dec])
 
-    # deck 2: the found trims, then, at the typical corner, the trims before
-    # calibration. At the other corners the second set would cost up to
-    # 7.7 CPU-minutes a run (ff_cold) and the sign-off would not fit CI.
+    # deck 2: the found trims, then the trims before calibration
     found = {n: state[n] for n in TRIMS}
     trim_sets = [found] + ([precal_trims()] if corner in PRECAL_CORNERS else [])
     run_ngspice(run_dir, "states.sp", deck_states(trim_sets), ["states_done"])

@@ -40,9 +40,9 @@ the binary group (section 5).
 | VDD, VSS | supply | 1.71 to 1.89 V |
 
 The transistor-level top cell (cells/blucaldac.spice) also brings out the
-logic's outputs CAL, EN[22:0], TM[74:0] (TRIM_M), TR[6:0] (TRIM_R), RND[15:0]
-and the comparator output CMP, which the logic (rtl/bcd_cal.sv) drives and
-reads.
+logic's outputs CAL, STB, EN[22:0], TM[74:0] (TRIM_M), TR[6:0] (TRIM_R),
+RND[15:0] and the comparator output CMP, which the logic (rtl/bcd_cal.sv)
+drives and reads.
 
 ## 3. Operating conditions
 
@@ -138,19 +138,32 @@ Cascode bias of both arrays from IREF.
 ### 4.8 Comparator (bcd_comparator)
 
 Static preamplifier ahead of a StrongARM latch and an SR latch. CLKC is
-inverted inside: the latch evaluates while CLKC is low, Q is valid from the
-falling edge and held through the next rising edge, where the logic samples
-it. With CAL = 0 the comparator is off and static, so it adds no spur in use.
+inverted inside and gated by the logic's strobe STB: the latch evaluates
+while CLKC is low and STB is high, Q is valid from the falling edge and held
+through the next rising edge, where the logic samples it, and through every
+cycle with STB low. The preamplifier is on while CAL = 1, through the whole
+calibration, so a strobe never meets a preamplifier that is still starting.
+STB changes only on the rising CLKC edge, while the latch is in reset. With
+CAL = 0 (and so STB = 0) the comparator is off and static, so it adds no
+spur in use. The comparator bench (section 10) turns the input against the
+held Q for two cycles with STB low and CAL = 1: Q, the StrongARM and the SR
+latch stay within 0.13 mV (tt, schematic; row cmp_static_stb0).
 
 ### 4.9 Calibration logic (rtl/bcd_cal.sv)
 
 Synthesisable SystemVerilog, on CLKC; in the transistor benches it runs
-inside the ngspice transient through d_cosim (Verilator).
+inside the ngspice transient through d_cosim (Verilator). Besides the
+sequence of section 5 it drives STB, high in each cycle whose comparison it
+uses (every comparison of every search, at N = 1 and at N = 16) and low in
+the waits and while CAL = 0; its own bench checks STB against that schedule
+and counts 82 strobes at N = 1 and 1,312 at N = 16.
 
 ## 5. Calibration sequence
 
 The logic changes its outputs on the rising CLKC edge; the comparator decides
-in the low phase before it. One comparison a cycle.
+in the low phase before it, only in cycles whose decision the logic uses (STB
+high, section 4.8). One comparison a cycle in the searches; none in the waits
+of steps 2, 4 and 5.
 
 1. Reset (RST_N low): CAL = 1, every cell parked, trims at mid code, RND = 0,
    DONE = 0, ERR = 0. Reset may come at any time.
@@ -239,11 +252,15 @@ The static figures of section 7 come from one bench run a mismatch sample and
 corner, in three decks of the whole DAC:
 
 1. Calibration transient at N = 1: the logic of section 5 co-simulated,
-   CLKC at 10 MHz, CLK held high; the comparator decides in the 82 decision
-   windows under a bounded time step. The trim codes found are read at the
+   CLKC at 10 MHz (rising edges 0.5 ns, deciding falling edges 1 ns), CLK
+   held high; the comparator strobed by STB decides in the 82 decision
+   windows under a bounded time step. The simulator's breakpoints stand only
+   at the CLKC edges where the logic's outputs change or a decision is made,
+   every 1 ns over the 6 ns before each decision, and at each window's
+   start. The trim codes found are read at the
    end; the bench then holds code 512 for 300 ns and reads its currents.
-2. Static states: with the found trims and, at the typical corner, with
-   the trims at mid code and RND off (the figures before calibration), 51
+2. Static states: with the found trims and with the trims at mid code and
+   RND off (the figures before calibration, at every corner), 51
    states each (code 0 and each
    data bit alone on it, code 1023 and each bit cleared from it, and seven
    codes solved directly), held 1 us each in one transient (Gear, so that

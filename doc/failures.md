@@ -547,3 +547,34 @@ name the run that made them; all are schematic simulations unless stated.
 - Fix: the layout script sorts the capacitors (terminals in order, then
   the lines) and numbers them again; two builds gave the same file, with the
   same devices and the same set of capacitors as before.
+
+## Comparator strobed in cycles whose decision nobody used (static bench)
+- Seen: the calibration transient clocked the comparator in all 144 CLKC
+  cycles, 62 of them in waits whose decision the logic never reads; at
+  ff_cold its clock gate (the NOR on CLKC, its two-inverter buffer, node
+  CKI) sat in its linear region through each 1 ns rising CLKC ramp and
+  ngspice rang there from point to point: deck 1 at ff_cold took 97,765
+  Newton iterations (15,408 time points) against 49,972 (13,565) at tt
+  (static bench, no mismatch, schematic with the extracted array, the
+  revision before).
+- Cause: a comparator clocked whether or not its result is used, and a
+  clock ramp slow enough to hold a fast, high-gain gate half on.
+- Fix: the logic drives STB, high only in the cycles whose comparison it
+  uses (82 at N = 1); the comparator's clock gate takes STB in place of CAL,
+  and the preamplifier stays on with CAL. CLKC's rising edge is 0.5 ns in
+  every bench, the deciding falling edge 1 ns; in the calibration transient
+  CLKC is a B source and breakpoints stand only at the edges where the
+  logic's outputs change or a decision is made. Deck 1, same machine, no
+  mismatch: tt 39,943 iterations and 11,163 points (-20 %, -18 %), ff_cold
+  50,988 and 11,524 (-48 %, -25 %); at both corners every one of the 82
+  decisions the same, every decision's input within 0.018 uV of the run
+  before, the same trim codes. The comparator bench gives the same decision
+  time, polarity and quiet states with 0.5, 1 and 2 ns rising edges
+  (ff_cold: 1.12 ns each); the comparator transfer bench holds 0 decisions
+  off one threshold at all five corners, six samples each, with the new
+  edges.
+- Tried, not kept: xtrtol 15 in the calibration transient's options (about
+  10 % fewer iterations by the earlier profile): the comparator transfer
+  bench with it gave one hysteretic decision at ff_hot, mismatch sample 4
+  (18.1 uV of hysteresis; 0 at trtol 7), and 25 points a decision window
+  against 30.
