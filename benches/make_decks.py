@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 """Writes benches/settle.sp, power.sp and bias_recovery.sp, and the headroom
 deck for benches/headroom.py. Their long source lists (21 data bits through
-kit buffers, 121 control lines, a sine of 210 samples, 220 device margins)
+kit buffers, 121 control lines, a sine of 45 samples, 220 device margins)
 come from here. Run from anywhere:
     python3 benches/make_decks.py
 """
@@ -85,7 +85,10 @@ def buffered(pin, source, cell=BUF_DATA):
 def running_clocks():
     """CLK high at t = 0 (latches transparent at the operating point), first
     falling edge at 5 ns, rising (launching) edges at k x 10 ns; CLKC at
-    10 MHz with its edges at 27.5 + 50 k ns, off every CLK edge."""
+    10 MHz with its edges from 27.5 + 50 k ns, off every CLK edge. CLKC
+    rises in 0.5 ns: through a 1 ns ramp the comparator's clock gate rang
+    from point to point at ff_cold (twice the Newton iterations); it falls
+    in 1 ns, at 77.5 ns as before."""
     return (["* drivers' supply: the corner's vdd, apart from VSUP",
              "VDRV VDRV 0 {vdd}",
              "* CLK starts high: every latch transparent at the operating point"]
@@ -93,7 +96,7 @@ def running_clocks():
                               f"{T_CLK / 2 - T_EDGE:.6g} {T_CLK:.6g})", BUF_CLK)
             + ["* CLKC runs as in use, its edges off the CLK edges; the comparator is held",
                "* in reset while CAL = 0"]
-            + buffered("CLKC", "PULSE(0 {vdd} 27.5n 1n 1n 49n 100n)"))
+            + buffered("CLKC", "PULSE(0 {vdd} 27.5n 0.5n 1n 49.5n 100n)"))
 
 
 def idle_controls():
@@ -188,14 +191,20 @@ GATES = [f"v(xdut.xd{k}.{g})" for k in range(23) for g in ("gp", "gn")]
 
 # ---------------------------------------------------------------- settle
 
-SETTLE_CODES = [0] * 5 + [1023] * 20 + [0] * 20   # launch edges at 50 and 250 ns
-SETTLE_STOP = 450e-9
+# Launch edges at 50 and 100 ns; each code held 50 ns. The output is within
+# 0.0006 LSB of its 200 ns value from 20 ns after a step on (200 ns holds,
+# tt and ss_hot), so the drift check's three periods and the final value's
+# period all fit after the 6 ns of the settle row. The bias kick is read
+# against VBN and VBC at the hold's end: its slow tail, under 0.0006 LSB
+# there, is bias_recovery's step row.
+SETTLE_CODES = [0] * 5 + [1023] * 5 + [0] * 5
+SETTLE_STOP = 150e-9
 
 
 def settle_deck():
     d = dut("* settle.sp: full-scale steps 0 -> 1023 -> 0",
-            "* Each step is launched by a rising CLK edge (50 and 250 ns) and each code\n"
-            "* is held 200 ns; CLK, CLKC and the data come through kit buffers.\n"
+            "* Each step is launched by a rising CLK edge (50 and 100 ns) and each code\n"
+            "* is held 50 ns; CLK, CLKC and the data come through kit buffers.\n"
             "* benches/settle_post.py judges settle.txt (time, diff, CLK, VBN, VBC).")
     d += running_clocks() + idle_controls() + data_sources(SETTLE_CODES, t0=-T_CLK)
     d += SENS_SOURCES
@@ -207,7 +216,10 @@ def settle_deck():
           "op",
           "let vdd_v = v(vdda)"]
     d += sens_lines()
-    d += [f"tran 5p {SETTLE_STOP:.6g} 0 50p",
+    d += ["* tmax 50 ps: six points a time constant of the output (0.29 ns, tt) where",
+          "* it leaves the band",
+          f"tran 5p {SETTLE_STOP:.6g} 0 50p",
+          "rusage totiter traniter tranpoints",
           "let vdd_v = v(vdda)[0]"] + SENS_BACK
     d += gate_rail_lines("[1]")
     d += ["let gate_rail_mv = g_rail * 1000",
@@ -224,15 +236,17 @@ def settle_deck():
 # ---------------------------------------------------------------- power
 
 def power_deck():
-    # a full-scale tone at 401/4096 of 100 MS/s (9.79 MHz), 210 samples; power
-    # is averaged over 19 whole periods of the tone from 100 ns on
+    # a full-scale tone at 401/4096 of 100 MS/s (9.79 MHz); power is averaged
+    # over 4 whole periods of the tone from 30 ns on. Over 19 periods from
+    # 100 ns the mean was 4.9514 mW (tt); any 4 whole periods from 20 ns on
+    # gave 4.948 to 4.958 mW, 0.2 % of the row's margin.
     f_tone = 401 / 4096 * 1e8
-    n = 210
+    t_from = 30e-9
+    t_to = t_from + 4 / f_tone
+    n = int(t_to / T_CLK) + 2
     codes = [int(round(511.5 + 511.5 * math.sin(2 * math.pi * 401 / 4096 * k))) for k in range(n)]
-    t_from = 100e-9
-    t_to = t_from + 19 / f_tone
     d = dut("* power.sp: full-scale 9.79 MHz tone, calibration idle",
-            "* Power: VDD times the mean current of every supply over 19 whole periods\n"
+            "* Power: VDD times the mean current of every supply over 4 whole periods\n"
             "* of the tone. power_mw counts the DAC's supply (with IREF) and the kit\n"
             "* buffers that drive CLK, CLKC and the data; power_dac_mw the DAC's alone.")
     d += running_clocks() + idle_controls() + data_sources(codes, t0=0.0)
@@ -241,6 +255,7 @@ def power_deck():
           ".control",
           "set num_threads=1",
           f"tran 0.1n {t_to + 1e-9:.6g} 0 1n",
+          "rusage totiter traniter tranpoints",
           "let p_dac = -v(VDDA) * i(VSUP)",
           "let p_all = p_dac - v(VDDA) * i(VDRV)",
           f"meas tran p_avg AVG p_all FROM={t_from:.6g} TO={t_to:.6g}",
@@ -420,7 +435,11 @@ def recovery_deck():
           "set num_threads=1",
           "op"]
     d += sens_lines()
-    d += [f"tran 1n {t_stop + 10e-9:.6g} 0 5n"] + SENS_BACK
+    d += ["* tmax 20 ns: the bias tails fall with about 0.35 us; the control edges and",
+          "* the kicks set their own steps. Against 5 ns, every wait figure the same to",
+          "* its printed digit at the five corners, 18 % fewer Newton iterations",
+          f"tran 1n {t_stop + 10e-9:.6g} 0 20n",
+          "rusage totiter traniter tranpoints"] + SENS_BACK
     names = []
     starts = dict(zip([m[0] for m in meas], [m[1] - w for m, w in
                   zip(meas, (16 * 100e-9, 2 * 100e-9, 2 * 100e-9, 16 * 100e-9, 3 * 100e-9))]))

@@ -33,8 +33,8 @@ DRIFT_MAX = 0.1           # LSB: largest move between clock periods before a ste
 GATE_RAIL_MAX = 50.0      # mV: switch gates at their rails at t = 0+
 T_CLK = 10e-9
 T_DATA_BEFORE = 2.5e-9    # data change before the launching edge
-EDGES = (50e-9, 250e-9)   # launching CLK edges of the deck (0->1023, 1023->0)
-T_STOP = 450e-9
+EDGES = (50e-9, 100e-9)   # launching CLK edges of the deck (0->1023, 1023->0)
+T_STOP = 150e-9
 DRIFT_PERIODS = 3         # clock periods compared before each step and at each hold's end
 KICK_FROM = 6e-9          # the bias kick is judged from 6 ns after the edge
 SENS_NAMES = ("s_n", "s_c", "lsb_v", "vdd_v", "gate_rail_mv", "nrows")

@@ -26,7 +26,8 @@ SENS = {"s_n": 2.9, "s_c": 0.0073, "lsb_v": VFS / 1023, "vdd_v": VDD,
 def grid():
     """A time grid as a transient makes it: fine around each CLK edge."""
     coarse = np.arange(0.0, sp.T_STOP, 50e-12)
-    fine = np.concatenate([np.arange(k * 5e-9, k * 5e-9 + 0.5e-9, 5e-12) for k in range(90)])
+    fine = np.concatenate([np.arange(k * 5e-9, k * 5e-9 + 0.5e-9, 5e-12)
+                           for k in range(int(round(sp.T_STOP / 5e-9)))])
     return np.unique(np.concatenate([coarse, fine, [sp.T_STOP]]))
 
 
@@ -51,7 +52,7 @@ def feedthrough(t, size=0.2e-3):
 
 
 def waveform(tau=0.4e-9, tail=0.0, tau_tail=20e-9, drift=0.0, ft=0.2e-3):
-    """diff = -VFS at code 0, +VFS at code 1023: up at 50 ns, down at 250 ns."""
+    """diff = -VFS at code 0, +VFS at code 1023: up and down at the deck's edges."""
     t = grid()
     e1, e2 = sp.EDGES[0] + CLK_DELAY, sp.EDGES[1] + CLK_DELAY
     up = response(t, e1, tau, tail, tau_tail)
@@ -87,12 +88,12 @@ def test_single_exponential():
 
 
 def test_slow_tail_sets_the_figure():
-    # a tail of 0.2 % of the step (1.6 mV) with 20 ns, no feedthrough: the
+    # a tail of 0.2 % of the step (1.6 mV) with 4 ns, no feedthrough: the
     # band is left on the tail
-    t, d, clk, vbn, vbc = waveform(tau=0.4e-9, tail=0.002, tau_tail=20e-9, ft=0.0)
+    t, d, clk, vbn, vbc = waveform(tau=0.4e-9, tail=0.002, tau_tail=4e-9, ft=0.0)
     out = sp.figures(t, d, clk, vbn, vbc, SENS)
-    want = expected_settle(0.4e-9, 0.002, 20e-9)
-    assert want > 20.0
+    want = expected_settle(0.4e-9, 0.002, 4e-9)
+    assert want > 5.0
     assert out["settle_ns"] == pytest.approx(want, abs=0.05)
 
 
@@ -125,7 +126,7 @@ def test_small_drift_is_reported_not_void():
 
 
 def test_unsettled_hold_voids_the_run():
-    # a tail of 100 ns: still moving at the end of the 200 ns hold
+    # a tail of 100 ns: still moving at the end of the 50 ns hold
     t, d, clk, vbn, vbc = waveform(tail=0.01, tau_tail=100e-9)
     with pytest.raises(sp.Void):
         sp.figures(t, d, clk, vbn, vbc, SENS)

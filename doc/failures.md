@@ -547,3 +547,52 @@ name the run that made them; all are schematic simulations unless stated.
 - Fix: the layout script sorts the capacitors (terminals in order, then
   the lines) and numbers them again; two builds gave the same file, with the
   same devices and the same set of capacitors as before.
+
+## Trim Monte Carlo's .dc fell back to gmin stepping at every code (benches)
+- Seen: the trim Monte Carlo deck's .dc of 162 states (every code of both
+  trim DACs and their rounding units) took 25,781 Newton iterations at tt
+  without mismatch and 25,740 to 60,036 with it (seeds 1 to 10), some 23
+  CPU-seconds a run; the sign-off's 45 runs took 14.2 CPU-minutes. Every
+  state fell back to dynamic gmin stepping whatever itl2 (10 to 1000), gmin
+  (1e-13 to 1e-15), reltol or the solver.
+- Cause: the 7-bit DAC: its operating point alone needs gmin stepping at
+  any code (about 190 iterations from scratch), the 5-bit DAC's converges in
+  18. Under HSPICE compatibility every .dc point opens with a Newton attempt
+  of at least 100 iterations that never converges here (the static bench's
+  states, above).
+- Fix: with the S nodes held, each bit's branch draws its own current
+  whatever the other bits do, so every code is code 0 plus its bits' steps:
+  eleven states (code 0, each bit alone, the rounding units alone, and the
+  codes of the major carries and of full scale solved directly, which give
+  the carries and mean steps), with option noopiter. The run prints no
+  figure when the built codes miss the solved ones by more than 1e-5 LSB;
+  they miss by 7e-10 LSB at most (40 seeds at tt). 920 to 2,966 iterations
+  a seed, 1.6 CPU-seconds a run with the sign-off's overhead; every figure
+  of seeds 1 to 10 the same to its printed digit; sigma of the carries over
+  the 40 seeds 0.00647 and 0.01142 LSB, as before. Without mismatch at the
+  five corners every figure the same but the 7-bit carry at ff_hot and
+  ff_cold, 4e-10 LSB apart.
+
+## Transient benches held their states longer than the figures need (benches)
+- Seen: the settle deck ran 450 ns at a 50 ps step (9,987 points, 33,414
+  Newton iterations, 9.3 CPU-minutes at tt); the power deck 2.05 us (18,024
+  points, 73,301 iterations, 20.3 CPU-minutes); by the sign-off of commit
+  4820211 the two took 43.0 and 17.2 CPU-minutes of its 773.
+- Cause: each settle code was held 200 ns, and the output lies within
+  0.0006 LSB of its 200 ns value from 20 ns after a step (tt, ss_hot); the
+  power was averaged over 19 periods of the tone, and any 4 whole periods
+  from 20 ns on give the same mean within 0.2 % of the row's margin.
+- Fix: settle holds of 50 ns (150 ns in all: 3,351 points, 12,204
+  iterations, 3.6 CPU-minutes at tt; 3.5 at ss_hot, 3.9 at ff_cold against
+  10.6): settle_ns 2.6342 against 2.6343 ns at tt, 3.3007 against 3.3008 at
+  ss_hot, 2.1374 against 2.1375 at ff_cold. The bias kick is read against
+  VBN and VBC at the end of the shorter hold and drops from 0.00210 to
+  0.00186 LSB (tt), 0.00199 to 0.00167 (ss_hot) and 0.00242 to 0.00217
+  (ff_cold), against 0.2: the slow tail of under 0.0006 LSB left at 50 ns is
+  the bias recovery bench's step row. Power over 4 tone periods from 30 ns: 4.9518 against
+  4.9514 mW, 3,830 points, 15,807 iterations, 4.8 CPU-minutes (tt).
+- The bias recovery deck's step limit went from 5 to 20 ns: every wait and
+  step figure the same to its printed digit at the five corners (worst wait
+  0.0104699, 0.00970512, 0.00912371, 0.0112713, 0.0118874 LSB at tt,
+  ss_cold, ss_hot, ff_hot, ff_cold), 4,000 to 4,400 points against 5,550
+  to 5,950, 14,000 to 15,700 iterations against 17,100 to 18,900.
