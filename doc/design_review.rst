@@ -235,3 +235,45 @@ datasheet section 6 fails), low (a bench or document fault).
      - The datasheet carries the design description; files cite its
        sections.
      - Reading of the tree (git grep).
+
+4. Review of the revision with every corner closed (R15 to R17)
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - R15
+     - The calibration transient clocked the comparator in all 144 CLKC
+       cycles, 62 of them without a decision; at ff_cold its clock gate rang
+       through each 1 ns rising ramp (twice tt's Newton iterations). The
+       sign-off took 99.5 of CI's 120 minutes.
+     - medium
+     - The logic's strobe STB gates the StrongARM's clock (datasheet
+       sections 4.8, 4.9); CLKC's rising edge 0.5 ns in every bench;
+       breakpoints only at the CLKC edges where something happens.
+     - Logic bench (STB against the schedule, 82 and 1,312 strobes);
+       comparator bench (project row cmp_static_stb0; 0.5, 1 and 2 ns edges
+       alike); comparator transfer bench (every corner, 6 samples); deck 1
+       at tt and ff_cold against the revision before: the same 82 decisions
+       and trim codes with 20 % and 48 % fewer Newton iterations
+       (doc/failures.md).
+   * - R16
+     - The main job started six mismatch runs at once and printed nothing
+       for 15 minutes or more.
+     - low
+     - `make run` runs one calibration at tt without mismatch and shows its
+       phases as they come (benches/main_run.py).
+     - Run on a fresh clone (README, Commands).
+   * - R17
+     - A separate agree bench would repeat the calibration transient on ten
+       more runs.
+     - medium
+     - The agree row is judged inside the static bench from its own
+       calibration (figure static.agree_inl_diff_lsb).
+     - pending (blucaldac:spec:agree) until the model exists.
