@@ -103,7 +103,7 @@ DC_MATCH_LSB = 0.02         # deck 2's code 512 against deck 1's settled current
 MISFIT_LSB = 0.02           # construction against the directly solved codes
 SUM_SPREAD_LSB = 0.5        # I(OUTP) + I(OUTN) about its mean, every code
 DRIFT_LSB = 0.002           # a state's differential current over its hold's last quarter
-PRECAL_CORNERS = ("tt",)    # figures before calibration (datasheet's typical values)
+PRECAL_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")  # figures before calibration
 GATE_RAIL_FRAC = 0.05       # switch gate from its rail, of the lowest supply
 DONE_SLIP = 5e-9            # DONE against its schedule
 
@@ -275,7 +275,11 @@ STATE_HOLD = 1.0e-6         # each state: the bias is within 0.01 LSB 300 ns
                             # after a code step (bias recovery bench)
 FIRST_HOLD = 3.0e-6         # first state of a trim set: trims changed, or the
                             # operating point
-STATE_EDGE = 1e-9           # data and trim edges
+# Data and trim edges of 0.2 ns: while a 1 ns edge ramps, each changing
+# driver's input gate and latch sit in their high-gain region for several
+# time points, and at ff and -40 C each of those points took 6 to 15 Newton
+# iterations (doc/failures.md).
+STATE_EDGE = 0.2e-9
 STATE_TMAX = 0.25e-6
 DRIFT_FRAC = 0.25           # drift read over the hold's last quarter
 # Gear, not the trapezoidal rule: steps far longer than the circuit's time
@@ -585,9 +589,8 @@ def main():
                          f" {win_step * 1e12:.1f} ps (at most {WINDOW_STEP * 1e12:g})")
     dec_bad, dec_gap = threshold_misses([d[0] for d in dec], [d[1] for d in dec])
 
-    # deck 2: the found trims, then, at the typical corner, the trims before
-    # calibration. At the other corners the second set would cost up to
-    # 7.7 CPU-minutes a run (ff_cold) and the sign-off would not fit CI.
+    # deck 2: the found trims, then, at the corners of PRECAL_CORNERS, the
+    # trims before calibration
     found = {n: state[n] for n in TRIMS}
     trim_sets = [found] + ([precal_trims()] if corner in PRECAL_CORNERS else [])
     run_ngspice(run_dir, "states.sp", deck_states(trim_sets), ["states_done"])

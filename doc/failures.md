@@ -547,3 +547,46 @@ name the run that made them; all are schematic simulations unless stated.
 - Fix: the layout script sorts the capacitors (terminals in order, then
   the lines) and numbers them again; two builds gave the same file, with the
   same devices and the same set of capacitors as before.
+
+## Static states at ff, -40 C: 14 Newton iterations a point (static bench)
+- Seen: deck 2 with the found and the mid trims (102 states) took 59,679
+  Newton iterations on 4,331 time points at ff_cold (13.8 a point, 14.6
+  CPU-minutes) against 12,816 on 2,147 at tt (6.0, 3.6 CPU-minutes); deck 3 of
+  ff_hot (its codes at -40 C, 1.71 V) 17,307 on 1,584 (10.9, 4.3 CPU-minutes)
+  against 4,454 on 1,194 for tt's codes at 125 C (static at each corner, no
+  mismatch, schematic with the extracted array).
+- Cause: the data edges. Counted between stops of the transient, a hold took 2
+  iterations a point; the rest went to the 2 ns after each data edge, most
+  where a bit falls (ff_cold, 0.1 ns edges: 164 iterations in 11 points from
+  0.1 to 0.5 ns after an edge where one bit falls and one rises, 48 in 8 where
+  one bit rises alone). CLK is held high, so the latches are transparent and
+  each changing driver's input gate (NOR, then inverter) drives its jam latch
+  and gate logic through the skew between DINB and DIN, a window that use
+  never shows (data change while CK is low, datasheet section 4.4). On the
+  first six states at ff_cold (0.1 ns edges): 1,282 iterations as drawn, 574
+  with DINB and DIN as ideal sources, 677 with the inverter alone ideal, 687
+  with the NOR alone ideal; VBN and VBC as sources, or the comparator removed,
+  left 1,286 and 1,282. Not a fault of the driver.
+- Fix: data and trim edges of 0.2 ns (1 ns before). Decks 2 and 3, Newton
+  iterations and CPU-minutes, 1 ns (runs above) against 0.2 ns (the same decks
+  with 0.2 ns edges, run by ngspice in copies of those run folders): tt 12,816
+  / 3.6 and 4,454 / 1.5 against 11,448 / 3.2 and 5,440 / 1.8; ss_cold 12,403 /
+  3.3 and 4,809 / 1.4 against 13,190 / 3.6 and 5,350 / 1.9; ss_hot 11,075 /
+  3.1 and 7,086 / 1.9 against 10,118 / 3.1 and 6,900 / 2.2; ff_hot 8,610 / 2.7
+  and 17,307 / 4.3 against 10,696 / 3.4 and 13,106 / 3.3; ff_cold 59,679 /
+  14.6 and 4,065 / 1.4 against 22,536 / 5.4 and 5,237 / 1.8. Every state's
+  current moved by at most 0.0001 LSB; INL and DNL, found, before calibration
+  and in use, by at most 0.00004 LSB (INL at ff_cold 0.030315 to 0.030355
+  LSB), gain by 0.000002 %; of the self-checks the misfit by 0.0003 LSB (tt,
+  0.00188 to 0.00219), the sum spread by 0.0002 LSB, dc_match and drift by
+  under 0.0001 LSB; all within the drift the bench allows a state (0.002 LSB).
+  The gate-rail distance did not move. Not to the printed digits: a state's
+  end value carries its hold's residual drift, which follows the edge.
+- Tried, not kept (first six states of deck 2 at ff_cold: 2,738 iterations
+  with 1 ns edges, 831 with 0.2 ns): 0.1 ns edges 1,282 (the whole deck 27,844
+  at ff_cold, 12,174 at tt; ff_hot's deck 3 at -40 C 11,027); 0.3 ns 1,743;
+  each state launched by CLK (low, data, high, 0.1 ns edges) 1,206 on half
+  again as many points; trtol 100 with 0.1 ns edges 2,068. On the first six
+  states of ff_hot's deck 3 at -40 C: breakpoints 0.1 to 2 ns after each 0.1
+  ns edge 1,286 against 752, trtol 7 1,326, itl4 30 no change. Deck 3 at -40 C
+  still costs about twice deck 3 at 125 C: open.
