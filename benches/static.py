@@ -324,7 +324,11 @@ STATE_HOLD = 1.0e-6         # each state: the bias is within 0.01 LSB 300 ns
                             # after a code step (bias recovery bench)
 FIRST_HOLD = 3.0e-6         # first state of a trim set: trims changed, or the
                             # operating point
-STATE_EDGE = 1e-9           # data and trim edges
+# Data and trim edges of 0.2 ns: while a 1 ns edge ramps, each changing
+# driver's input gate and latch sit in their high-gain region for several
+# time points, and at ff and -40 C each of those points took 6 to 15 Newton
+# iterations (doc/failures.md).
+STATE_EDGE = 0.2e-9
 STATE_TMAX = 0.25e-6
 DRIFT_FRAC = 0.25           # drift read over the hold's last quarter
 # Gear, not the trapezoidal rule: steps far longer than the circuit's time
