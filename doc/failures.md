@@ -547,3 +547,49 @@ name the run that made them; all are schematic simulations unless stated.
 - Fix: the layout script sorts the capacitors (terminals in order, then
   the lines) and numbers them again; two builds gave the same file, with the
   same devices and the same set of capacitors as before.
+
+## Extraction's smallest capacitors merged to ground: tried, not kept (layout)
+- Seen: the array's extraction carries 5,464 wiring capacitors, 800 of them
+  written as 0 (ext2spice cthresh 0), taken for about a sixth of the device
+  evaluation in the static bench's calibration transient.
+- Tried: capacitors below a threshold dropped (Magic's cthresh) or merged
+  (coupling capacitors lumped to VSS at both their nodes, each node's
+  capacitors to VSS summed into one), counted on the extraction of this
+  tree. Dropped at 0.01 / 0.03 / 0.1 / 0.3 / 1 fF: 4,046 / 3,846 / 2,771 /
+  1,886 / 1,175 capacitors; the S nodes' wiring capacitance (64 to 101 fF)
+  down by at most 0.38 / 0.48 / 0.69 / 2.99 / 14.8 %; VBN's by 0.03 % or
+  less up to 0.3 fF (0.30 % at 1 fF); VBC's unchanged up to 0.1 fF, 2.8 %
+  at 0.3 fF, 5.5 % at 1 fF. At 0.1 fF some internal nodes of the trims lost
+  more: 12.7 % of 64.5 fF, 9.4 fF of 136.7 fF. Merged at the same
+  thresholds: 4,046 / 3,846 / 2,771 / 1,940 / 1,301 capacitors, every
+  node's total kept; an S node's share moved from coupling to ground is the
+  share dropped above; VBC's none up to 0.1 fF (at 0.3 fF 33 fF, 13.4 fF of
+  it to the TM lines).
+- Merged at 0.1 fF (2,771 capacitors), runs of 2026-12-21, static bench
+  without mismatch, schematic with the extracted array: the full extraction
+  (signoff sim) against the merged one (the same bench in a copy of the run
+  folder; deck 1 on the full extraction, so copied, repeated the sign-off
+  run's iterations and figures exactly at tt). tt, deck 1: 49,989 Newton
+  iterations against 49,972, 13,570 time points against 13,565, 12.5
+  CPU-minutes against 11.7 (12.6 for the copy on the full extraction); the
+  same trim codes, calibration time, ip512/in512, INL, DNL and gain;
+  decision inputs moved by up to 0.19 uV, trip gap 75.426 uV against
+  75.438; held states: precal INL 0.043244 against 0.043236 LSB, state
+  drift 0.00052076 against 0.00051871 LSB. ff_cold, deck 1: 98,262
+  iterations against 97,765, 15,445 points against 15,408, 23.6 CPU-minutes
+  against 23.1; the same codes; decision inputs moved by up to 0.45 uV, trip
+  gap 92.70 uV against 92.26, longest window step 90.27 ps against 92.65,
+  INL 0.0303155 against 0.0303153 LSB. Bias recovery (signoff sim on both):
+  worst wait 0.0097 LSB against 0.0105 at tt (0.0119 at ff_cold either
+  way); kick of the first reference-trim change 0.0146 against 0.0202 LSB
+  at tt, of the second 0.160 against 0.178 (tt) and 0.202 against 0.227 LSB
+  (ff_cold). Settle: bias kick 0.0020841 against 0.0020952 LSB (tt),
+  settle time 2.6346 against 2.6343 ns. Headroom: the same figures.
+- Cause: a merge leaves the step control as it was, so it saves no Newton
+  iterations, and the time it saves an iteration is below the 30 % by
+  which a run's CPU time moves on a shared machine (the same deck took 11.7
+  and 12.6 CPU-minutes). The small couplings from the trim control lines
+  add up on the trims' internal nodes and on the S nodes: together they set
+  the kick of a trim change on the bias, which the bias recovery bench
+  measures.
+- Not kept: the script keeps every capacitor.

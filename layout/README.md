@@ -17,6 +17,12 @@ has devices besides its dummies. The sign-off configuration (signoff/bcd_msb_arr
 names it as the block's extraction; the sign-off checks it against the
 schematic.
 
+The extraction keeps every wiring capacitor (ext2spice cthresh 0: 5,464,
+800 of them written as 0) and writes them sorted, so that every build
+simulates alike. Merging those below 0.1 fF to ground halves their number
+but saves no Newton iterations, and it moved the bias recovery bench's
+trim kicks by up to 28 % (doc/failures.md).
+
 ## 1. Drawn topology
 
 Every schematic device is one generator device (fingers = m), or, where it
