@@ -51,7 +51,11 @@ let cin_cal0_ff = -1e15*imag(i(va4))/(2*pi*10e6)
 echo "cin_cal1_ff = $&cin_cal1_ff"
 echo "cin_diff_ff = $&cin_diff_ff"
 echo "cin_cal0_ff = $&cin_cal0_ff"
-tran 10p 1200n
+* steps of 50 ps at most: the truncation error shortens them through each
+* regeneration; against 10 ps steps (120,176 points) the decision time moved
+* by 0.01 ns at tt, ss_hot and ff_cold with 24,190 points (doc/failures.md)
+tran 10p 1200n 0 50p
+rusage totiter tranpoints
 * evaluate on a uniform 10 ps grid: index = t / 10 ps
 linearize
 let dt = 10e-12

@@ -716,3 +716,19 @@ name the run that made them; all are schematic simulations unless stated.
   the kick of a trim change on the bias, which the bias recovery bench
   measures.
 - Not kept: the script keeps every capacitor.
+
+## Comparator bench at 10 ps steps throughout (benches)
+- Seen: the comparator bench took 14.3 CPU-minutes over its five runs in
+  the sign-off of commit 4820211: its transient's print step of 10 ps also
+  set its longest step, so 1,200 ns took 120,176 time points and about
+  246,000 Newton iterations a corner.
+- Cause: ngspice bounds the step by the print step when no longest step is
+  given.
+- Fix: steps of 50 ps at most (the print grid stays 10 ps for the
+  measurements): 24,181 to 24,196 points and 51,613 to 53,532 iterations at
+  tt, ss_hot and ff_cold. Decision time 1.59 / 2.33 / 1.12 ns against 1.60 /
+  2.34 / 1.13 ns before (tt / ss_hot / ff_cold), no wrong decision, Q and the
+  latch static with STB low and with CAL = 0 to the same 0.1 uV, input
+  capacitances the same to their printed digits. The supply current with
+  CAL = 1, read at one instant (145 ns, information only), reads 65.1
+  against 61.9 uA at ss_hot and the same elsewhere.
