@@ -23,9 +23,10 @@ its main figure is INL within 1 LSB after calibration, from 1.71 to 1.89 V and
                                         bcd_lsb_array (32..1 LSB + dummy)
  TRIM_M[74:0], TRIM_R[6:0], RND[15:0] (logic) --> bcd_msb_array
  OUTP, OUTN --> bcd_comparator (preamplifier + StrongARM + SR latch; decides
-                while CLKC is low; off and static while CAL = 0) --> CMP
+                while CLKC is low and STB high; off and static while CAL = 0)
+                --> CMP
  rtl/bcd_cal.sv (CLKC 10 MHz, RST_N, NAVG, CMP)
-                --> CAL, EN[22:0], TRIM_M, TRIM_R, RND, DONE, ERR
+                --> CAL, STB, EN[22:0], TRIM_M, TRIM_R, RND, DONE, ERR
 ```
 
 Cells 0..14 are the thermometer MSBs (64 LSB each), 15 the reference cell
@@ -192,9 +193,11 @@ Both do all set-up themselves on a fresh machine of this kind (the EDA tools
 and the SKY130 kit come with it; the Python packages are installed by
 `make setup`):
 
-    make run     # main job: builds the logic's d_cosim library, calibrates at tt
-                 # (N = 1), takes the static currents of all 1024 codes, prints
-                 # INL, DNL, gain error, calibration time and the trim codes
+    make run     # main job: builds the logic's d_cosim library and the drawn
+                 # array, calibrates once at tt (N = 1, no mismatch), showing
+                 # each phase as it runs, takes the static currents of all 1024
+                 # codes, prints INL, DNL, gain error, calibration time and the
+                 # trim codes, and draws build/run/static_tt.png
     make test    # the tests: pytest, the logic bench, the layout build and
                  # every sign-off configuration in signoff/
 
