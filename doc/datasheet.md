@@ -234,7 +234,9 @@ Its area, its ground drop and a picture are in the README.
 The DAC's benches simulate the array from its extraction: Magic's flat
 netlist with capacitance to substrate and between wires, parallel fingers
 merged into one device whose multiplicity is given both as m and as the kit's
-mult (the kit scales a device's threshold mismatch by 1/sqrt(l w mult)). The
+mult (the kit scales a device's threshold mismatch by 1/sqrt(l w mult)).
+Every wiring capacitor is kept: the small couplings of the trim control lines
+together set the kick of a trim change on the bias. The
 other blocks are simulated from their schematics. The extractor names the
 devices itself, so the headroom bench finds the array's unit sources and
 cascodes by their terminals and size.
@@ -242,6 +244,10 @@ cascodes by their terminals and size.
 ## 10. Verification
 
 Benches are in benches/ and run through the sign-off (signoff/blucaldac.toml);
+every transient bench runs CLKC with 0.5 ns rising and 1 ns falling (deciding)
+edges; the comparator bench decides alike with 1 and 2 ns rising edges
+(decision time 1.12 ns at ff_cold and 2.33 ns at ss_hot with 0.5, 1 and
+2 ns; development runs of the comparator bench, schematic);
 the review table (doc/design_review.rst) names the test or run that covers
 each known failure case; design failures met on the way, with cause and fix,
 are in doc/failures.md.
