@@ -578,6 +578,11 @@ name the run that made them; all are schematic simulations unless stated.
   bench with it gave one hysteretic decision at ff_hot, mismatch sample 4
   (18.1 uV of hysteresis; 0 at trtol 7), and 25 points a decision window
   against 30.
+- Tried, not kept: the logic's output edges (the d_cosim output bridges)
+  0.2 ns instead of 1 ns: deck 1 without mismatch 40,407 Newton iterations
+  at tt (+1.2 %) and 46,917 at ff_cold (-8.0 %), the same 82 decisions,
+  inputs within 0.05 uV; not proven at the other three corners, and too
+  small a gain to carry the change.
 
 ## Trim Monte Carlo's .dc fell back to gmin stepping at every code (benches)
 - Seen: the trim Monte Carlo deck's .dc of 162 states (every code of both
