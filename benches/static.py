@@ -383,8 +383,9 @@ def deck_states(trim_sets, use=None):
         d[d.index("VCLK CLK 0 {vdd}")] = f"VCLK CLK 0 {use[1]}"
         vdd_node = str(use[1])
     vdd_num = VDD if use is None else use[1]
-    d.append("* calibration idle: CAL = 0, the normal enables")
+    d.append("* calibration idle: CAL = 0, STB = 0, the normal enables")
     d.append("VCAL CAL 0 0")
+    d.append("VSTB STB 0 0")
     for k in range(NCELL):
         on = k <= 14 or 16 <= k <= 21
         d.append(f"VEN{k} EN{k} 0 {vdd_node if on else 0}")
