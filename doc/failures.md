@@ -737,3 +737,16 @@ name the run that made them; all are schematic simulations unless stated.
   capacitances the same to their printed digits. The supply current with
   CAL = 1, read at one instant (145 ns, information only), reads 65.1
   against 61.9 uA at ss_hot and the same elsewhere.
+
+## STB left floating in the static states decks (static bench)
+- Seen: CI's run of commit 4f811fe, ff_cold mismatch sample 2: the deck of
+  the found trims at 125 C, 1.71 V failed its operating point (dynamic and
+  true gmin stepping, then source stepping; "singular matrix" at the
+  comparator's StrongARM tail node) and fell to a transient operating
+  point, which had not ended after 15 minutes; the 29 other runs converged.
+- Cause: the top level gained the comparator's strobe input STB, and the
+  states decks, which drive every other control from a source, did not
+  drive it: the strobe inverter's gates floated, and the clock gate and
+  the StrongARM's tail sat at whatever the solver found.
+- Fix: the states decks hold STB low, as CAL (the logic's state with
+  CAL = 0). Checked on ff_cold samples 1 and 2 (below, README).
