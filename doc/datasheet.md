@@ -270,7 +270,8 @@ corner, in three decks of the whole DAC:
    states each (code 0 and each
    data bit alone on it, code 1023 and each bit cleared from it, and seven
    codes solved directly), held 1 us each in one transient (Gear, so that
-   long steps settle instead of ringing). All 1024 codes are built from
+   long steps settle instead of ringing; data and trim edges of 0.2 ns,
+   CAL and STB low). All 1024 codes are built from
    those states; the directly solved codes bound that construction within
    0.02 LSB, each state's drift over its hold's last quarter stays within
    0.002 LSB, and code 512 matches deck 1 within 0.02 LSB.
