@@ -85,11 +85,15 @@ next design work (the MSB sizing against the trim step).
 That run did not finish cleanly: in ff_cold sample 2 the states deck at the
 other temperature (125 C, 1.71 V) failed its operating point (gmin and
 source stepping, a singular matrix at the comparator's StrongARM tail) and
-fell to a transient operating point, still running when this text was
-written. Cause: the states decks left the new STB input floating (the
-strobe inverter's gate had no driven node). Fixed in the next commit (STB
-held low in decks 2 and 3); the fix was checked on ff_cold samples 1 and 2
-(below), not by a whole CI run.
+fell to a transient operating point, which had not ended 15 minutes later.
+Cause: the states decks left the new STB input floating (the strobe
+inverter's gate had no driven node). Fixed in the next commit (STB held low
+in decks 2 and 3). Checked with `signoff sim signoff/blucaldac.toml static
+--corner ff_cold --samples 2` on the fixed code, not by a whole CI run:
+sample 1 gives the CI run's figures within 0.00001 LSB (INL 0.277, inl_use
+0.317 LSB, reference code 71); sample 2 completes with every operating point
+converged (INL 0.183, DNL 0.130, inl_use 0.177 LSB, reference code 59, 0 uV
+of overlap); 20.7 and 20.5 CPU-minutes (12.3 / 6.7 / 1.7).
 
 ### Sign-off run of the revision before (extracted array)
 

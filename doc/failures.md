@@ -749,4 +749,6 @@ name the run that made them; all are schematic simulations unless stated.
   drive it: the strobe inverter's gates floated, and the clock gate and
   the StrongARM's tail sat at whatever the solver found.
 - Fix: the states decks hold STB low, as CAL (the logic's state with
-  CAL = 0). Checked on ff_cold samples 1 and 2 (below, README).
+  CAL = 0). ff_cold, signoff sim with samples 1 and 2 on the fixed code:
+  sample 1 as in the CI run within 0.00001 LSB; sample 2 completes, every
+  operating point converged, INL 0.183 LSB.
