@@ -46,8 +46,8 @@ schematic throughout; none is from the model (not built). Each names its run.
 
 ### Sign-off run of this revision (extracted array)
 
-`bash .ci/run` on a clean clone of commit 4f811fe with an empty HOME and
-../shared beside it, all five corners, 6 fixed mismatch seeds a corner (each
+`bash .ci/run` on a clean clone of commit 4f811fe with an empty HOME, all
+five corners, 6 fixed mismatch seeds a corner (each
 sample's static_figures.csv and each bench's log; schematic with the
 extracted array). Worst of the six samples (ff_cold: samples 1 and 3 to 6,
 see below):
@@ -217,8 +217,9 @@ hung one), settle 43.0 / 17.5 (5), bias recovery 21.5 / 17.8 (5), power
 (45), comparator transfer 5.6 / 4.8 (30), comparator offset 2.5 / 2.1 (20),
 driver 2.4 / 3.1 (5), headroom 1.9 / 3.1 (5), bias loop 0.6 / 1.0 (5),
 logic 0.1 / 0.2: 773 / 621 in all. The array's own sign-off ran beside it.
-The run had not ended after 87 minutes (the hung ff_cold run): over the
-70-minute target, and the static bench over its 400 CPU-minutes and 17 a run
+All other runs had ended about 77 minutes after the start; the run was
+stopped after 109 minutes, without a verdict, on the hung ff_cold run. Over
+the 70-minute target, and the static bench over its 400 CPU-minutes and 17 a run
 (pending static_cost, with the attempts and the next lever).
 
 ### Layout
