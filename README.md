@@ -87,7 +87,9 @@ other temperature (125 C, 1.71 V) failed its operating point (gmin and
 source stepping, a singular matrix at the comparator's StrongARM tail) and
 fell to a transient operating point, which had not ended 15 minutes later.
 Cause: the states decks left the new STB input floating (the strobe
-inverter's gate had no driven node). Fixed in the next commit (STB held low
+inverter's gate had no driven node); the logs show that every states and
+other-temperature deck of that run fell to a transient operating point, and
+that their self-checks held in the 29 runs that ended. Fixed in the next commit (STB held low
 in decks 2 and 3). Checked with `signoff sim signoff/blucaldac.toml static
 --corner ff_cold --samples 2` on the fixed code, not by a whole CI run:
 sample 1 gives the CI run's figures within 0.00001 LSB (INL 0.277, inl_use

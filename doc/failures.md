@@ -743,12 +743,17 @@ name the run that made them; all are schematic simulations unless stated.
   the found trims at 125 C, 1.71 V failed its operating point (dynamic and
   true gmin stepping, then source stepping; "singular matrix" at the
   comparator's StrongARM tail node) and fell to a transient operating
-  point, which had not ended after 15 minutes; the 29 other runs converged.
+  point, which had not ended after 15 minutes. The logs of the 29 runs that
+  ended show the same fall in every states and other-temperature deck (60
+  decks, every corner): each reached its states from a transient operating
+  point, and their self-checks (drift, rails, code 512 against deck 1, the
+  directly solved codes) held, so their figures stand.
 - Cause: the top level gained the comparator's strobe input STB, and the
   states decks, which drive every other control from a source, did not
   drive it: the strobe inverter's gates floated, and the clock gate and
   the StrongARM's tail sat at whatever the solver found.
 - Fix: the states decks hold STB low, as CAL (the logic's state with
   CAL = 0). ff_cold, signoff sim with samples 1 and 2 on the fixed code:
-  sample 1 as in the CI run within 0.00001 LSB; sample 2 completes, every
-  operating point converged, INL 0.183 LSB.
+  sample 1 as in the CI run within 0.00001 LSB; sample 2 completes, INL
+  0.183 LSB; all four states decks reach their operating point by gmin
+  stepping, none by a transient.
