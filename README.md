@@ -151,9 +151,11 @@ trim codes of several samples moved by a step.
 ### Development runs of this revision (one run each)
 
 The cost work of this revision, each run against the revision before on the
-same machine (schematic with the extracted array; no mismatch; Newton
-iterations, which the machine's load does not move, and CPU-minutes, which
-it moves by some 30 %):
+same machine (schematic with the extracted array; no mismatch), in Newton
+iterations, which the machine's load does not move. CPU-minutes, which the
+load moves by some 30 %, were not kept side by side for these runs, except
+for the driver's row; the static bench's own CPU-minutes of each deck in
+CI are under "Run time":
 
 | deck | corner | iterations before / after | time points before / after | decisions and codes |
 |---|---|---|---|---|
@@ -166,6 +168,7 @@ it moves by some 30 %):
 | power (four tone periods) | tt | 73,301 / 15,807 | 18,024 / 3,830 | 4.9514 / 4.9518 mW |
 | bias recovery (steps of 20 ns at most) | tt | 18,314 / 15,035 | | the same worst wait |
 | trim Monte Carlo (eleven states) | tt | 25,781 / 988 | | the same figures |
+| static deck 1 with a 25-device latch-driver (not kept: feedthrough) | tt | 40,116 / 39,579 | 11,163 / 11,088 | the same decisions and codes; 7.7 / 6.4 wall-minutes, run side by side |
 
 Static bench at tt without mismatch on this revision (the main job, `make
 run` on a fresh clone with an empty HOME, 17.3 minutes in all): INL / DNL
@@ -211,18 +214,45 @@ ss_hot 16.2 to 17.8; ff_hot 17.3 to 18.0 (its other temperature is -40 C, 3.0
 to 3.2); ff_cold 20.9 to 21.8 (13.0 to 13.7 / 6.3 to 7.1 / 1.4 to 1.7; sample
 2 hung, above). 503 CPU-minutes over the 29 runs that finished, against 650
 for 30 runs in the revision before, with the figures before calibration now
-at every corner. Every bench in that run, summed over its runs (wall minutes
-of each one-thread run from its files' times, eight runs at once, so close
-to its CPU-minutes; before / after): static 650 / 561 (30 runs, with the
-hung one), settle 43.0 / 17.5 (5), bias recovery 21.5 / 17.8 (5), power
-17.2 / 4.3 (1), comparator 14.3 / 4.8 (5), trim Monte Carlo 14.2 / 1.2
-(45), comparator transfer 5.6 / 4.8 (30), comparator offset 2.5 / 2.1 (20),
-driver 2.4 / 3.1 (5), headroom 1.9 / 3.1 (5), bias loop 0.6 / 1.0 (5),
-logic 0.1 / 0.2: 773 / 621 in all. The array's own sign-off ran beside it.
-All other runs had ended about 77 minutes after the start; the run was
-stopped after 109 minutes, without a verdict, on the hung ff_cold run. Over
-the 70-minute target, and the static bench over its 400 CPU-minutes and 17 a run
-(pending static_cost, with the attempts and the next lever).
+at every corner.
+
+Every bench, summed over its runs: wall minutes of each one-thread run from
+its files' times, eight runs at once, so close to its CPU-minutes; CI's runs
+of commits 4820211 (before) and 4f811fe (after):
+
+| bench | runs | before | after |
+|---|---|---|---|
+| static | 30 | 650 | 561 (with the hung run) |
+| settle | 5 | 43.0 | 17.5 |
+| bias recovery | 5 | 21.5 | 17.8 |
+| power | 1 | 17.2 | 4.3 |
+| comparator | 5 | 14.3 | 4.8 |
+| trim Monte Carlo | 45 | 14.2 | 1.2 |
+| comparator transfer | 30 | 5.6 | 4.8 |
+| comparator offset | 20 | 2.5 | 2.1 |
+| driver | 5 | 2.4 | 3.1 |
+| headroom | 5 | 1.9 | 3.1 |
+| bias loop | 5 | 0.6 | 1.0 |
+| logic | 1 | 0.1 | 0.2 |
+| all | | 773 | 621 |
+
+The array's own sign-off ran beside it. All other runs of 4f811fe had ended
+about 77 minutes after the start; the run was stopped after 109 minutes,
+without a verdict, on the hung ff_cold run. The landing run of commit
+a148bdc (the states decks' fix) passed in 85.4 minutes (5,122 s); its bench
+minutes are not on record. Over the 70-minute target, and the static bench
+over its 400 CPU-minutes and 17 a run: the static bench is 90 % of the sum,
+its calibration transient about two thirds of each static run (pending
+static_cost, with the six attempts of this revision).
+
+The next lever, measured (doc/failures.md, "Leaner latch-driver"): deck 1
+at tt without mismatch with a 25-device latch-driver in place of the
+37-device one (16 % fewer devices) took 17 % less time beside the present
+one on the same machine, with the same decisions; but its switch gates took
+the latch's clock charge and the output jumped 1.4 LSB at each falling CK
+edge, and a 29-device variant still moved the output by 0.31 LSB against
+the 0.25 LSB target. The drivers' count buys time about in proportion, and
+the feedthrough target leaves little of it to take.
 
 ### Layout
 
@@ -278,6 +308,11 @@ and the SKY130 kit come with it; the Python packages are installed by
   hold limits are not characterised yet (pending).
 - T[14:0] is the thermometer code of the five MSBs of the code, B[5:0] its six
   LSBs. The differential output is V(OUTN) - V(OUTP), 0.78 mV per LSB.
+- Run calibration with NAVG = 1 (N = 16): that is the mode of use. NAVG = 0
+  (N = 1) is the test mode that the transistor benches simulate (their
+  devices are noiseless); on silicon a single comparison's noise is as large
+  as a trim step at the comparator, so at N = 1 the last bits of each search
+  are noise (datasheet, section 8).
 
 ## Files
 

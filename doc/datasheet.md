@@ -221,6 +221,16 @@ not met or not built stands in signoff/pending.
   low; the cells switch on the rising CLK edge. Change T and B only while CLK
   is low: launch them on the falling CLK edge.
 - The differential output V(OUTN) - V(OUTP) is 0.78 mV per LSB at 200 ohm.
+- Mode of use: NAVG = 1 (N = 16 comparisons a trim decision, 137.4 us).
+  NAVG = 0 (N = 1, 14.4 us) is the test mode that the transistor benches
+  simulate, since their devices are noiseless. On silicon one comparison
+  carries the comparator's input noise (94 to 96 uV rms at the hot corners
+  by the preamplifier's .noise, section 6) and the loads' and cells' noise,
+  while one MSB trim step (0.3125 LSB) is 101 uV (166 ohm, ff, -40 C) to
+  145 uV (237 ohm, ss, 125 C) at the comparator's input: at N = 1 the last
+  bits of each search are decided by noise, and the reference's residue,
+  which every MSB cell carries, with them. The majority of 16 lowers the
+  noise's share by about 4.
 
 ## 9. Layout
 

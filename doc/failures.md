@@ -757,3 +757,38 @@ name the run that made them; all are schematic simulations unless stated.
   sample 1 as in the CI run within 0.00001 LSB; sample 2 completes, INL
   0.183 LSB; all four states decks reach their operating point by gmin
   stepping, none by a transient.
+
+## Leaner latch-driver: tried, not kept (driver, cost)
+- Aim: the 23 latch-drivers are 851 of deck 1's 1,683 transistors (37
+  each) and static through calibration, and device evaluation is most of a
+  calibration transient's time (section "Calibration transient too costly").
+- Tried: the cross-coupled OAI gates and their inverters (16 devices a
+  driver) replaced by two NOR gates GP = not(M or ENB), GN = not(MB or
+  ENB) with a 12 um stacked pull-up and a 1.5 um pull-down each.
+  - 25 devices (NMOS pass gates alone, no CK inverter): deck 1 at tt
+    without mismatch, run beside the 37-device driver on the same machine at
+    the same time: 39,579 against 40,116 Newton iterations, 11,088 against
+    11,163 time points, 6.4 against 7.7 wall-minutes (-17 %): the same
+    decisions and trim codes. Driver bench: crossing 0.30 to 0.49 ns (0.33
+    to 0.56 before), feedthrough of the CLK edges 0.09 to 0.12 LSB on one
+    driver (0.012 to 0.019 before). Settle bench at tt: the DAC's output
+    jumped 1.07 mV (1.4 LSB) at every falling CK edge, settle 45.4 ns
+    against the 6 ns row.
+  - 29 devices (the first cut's complementary pass gates and CK inverter,
+    pass gates of 0.42 um): driver crossing 0.59 ns at ss_cold against 0.6,
+    feedthrough 0.020 to 0.029 LSB on one driver; settle bench at tt 2.55
+    ns, but the output moved 0.31 LSB from its value in each 40 ns hold
+    against the 0.25 LSB target at the outputs (datasheet section 6; the
+    37-device driver 0.12 LSB in the same deck). Smaller NOR pull-ups
+    speed the crossing but raise the feedthrough (8 um: 0.52 ns, 0.036 LSB
+    at ss_cold).
+- Cause: a NOR input is the latch node itself. The charge that the pass
+  gates put on M and MB as CK falls (52 mV on M with 2 um gates) reaches
+  the switch gates through the NOR's pull-up gate, and the 15 MSB cells'
+  kicks add at the output. In the 37-device driver the OAI gate and the
+  inverter behind it hold the switch gate from a rail.
+- Kept: the 37-device driver. The lever measured: 16 % fewer devices gave
+  about 17 % less time for deck 1, so the drivers' count buys time about in
+  proportion; the count falls only by the switch-gate isolation (8 devices
+  a driver, 22 %), which the feedthrough target needs. Schematic with the
+  extracted array, development runs; all figures at tt unless stated.
