@@ -280,3 +280,22 @@ corner, in three decks of the whole DAC:
    1.8 V or more, 1.89 V otherwise. Rows inl_use and dnl_use.
 
 A self-check that misses fails the run.
+
+### 10.2 Cell output impedance bench
+
+One MSB cell of the whole DAC at code 1023 (its switch on, OUTP at its lowest
+in use, trims at mid code, CLK held high): a 0 V source between the cell's
+OUTP switch drain and OUTP carries 1 V of AC, and Z = V / I there from 1 Hz
+(DC) to 10 MHz. The cell is the one whose S node carries the most extracted
+wiring capacitance (cell 6, 100.7 fF; cell 0 on the schematic). Rows
+cell_rout_10mhz and cell_rout_dc (section 6).
+
+| corner | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Z at 10 MHz, kohm (>= 100) | 619 | 697 | 655 | 500 | 595 |
+| Z at DC, Mohm (>= 5) | 492 | 472 | 353 | 258 | 421 |
+
+Development runs of the cell_rout bench, schematic with the extracted array,
+no mismatch, 0.4 to 0.5 CPU-minutes a corner. The phase at 10 MHz is -89.5
+to -89.7 degrees: the cell looks like 26 to 32 fF there, most of it the
+switch's own drain; on the schematic alone (no S lines) tt gives 778 kohm.
