@@ -297,5 +297,5 @@ cell_rout_10mhz and cell_rout_dc (section 6).
 
 Development runs of the cell_rout bench, schematic with the extracted array,
 no mismatch, 0.4 to 0.5 CPU-minutes a corner. The phase at 10 MHz is -89.5
-to -89.7 degrees: the cell looks like 26 to 32 fF there, most of it the
+to -89.7 degrees: the cell looks like 23 to 32 fF there, most of it the
 switch's own drain; on the schematic alone (no S lines) tt gives 778 kohm.
