@@ -768,7 +768,7 @@ name the run that made them; all are schematic simulations unless stated.
   capacitance (the lowest impedance at 10 MHz; cell 6, 100.7 fF), in one AC
   sweep from 1 Hz to 10 MHz: 0.4 to 0.5 CPU-minutes a corner.
 
-## MSB sizing for a raw sigma of 0.25 to 0.5 LSB drifts against the LSB (study, open)
+## MSB cells sized for 0.25 to 0.5 LSB drift against the LSB (study, open)
 - Seen: the specification's plan sizes each MSB cell's main devices for a
   raw current sigma of 0.25 to 0.5 LSB (trims at mid code), no longer as
   copies of the LSB unit. Development decks on the schematic (mismatch
@@ -776,20 +776,21 @@ name the run that made them; all are schematic simulations unless stated.
   l = 1.6 um, 41 um2 a cell, under the present cascodes and trims): sigma
   against the binary group 0.27 / 0.31 / 0.23 LSB at 27 / -40 / 125 C, as
   planned, but every MSB cell moves +5.29 LSB against the binary group from
-  -40 to 125 C (the same for all 15 cells; without mismatch +5.4 at tt, ss
-  and ff). Codes found at one extreme and used at the other would put about
-  5 LSB of DNL on every MSB boundary (rows inl_use, dnl_use: 1.0, 0.75).
+  -40 to 125 C (the same for all 15 cells; without mismatch +5.29, +5.17
+  and +5.39 LSB at tt, ss and ff). Codes found at one extreme and used at
+  the other would put about 5 LSB of DNL on every MSB boundary (rows
+  inl_use, dnl_use: 1.0, 0.75).
 - Cause: the main devices share VBN with the LSB unit (w = 2, l = 8), so at
-  a fixed current their total W/L is fixed (15.5 for 62 LSB) and their gate
+  a fixed current their total W/L is fixed (14.75 for 59 LSB) and their gate
   area goes as L squared: 0.25 to 0.5 LSB needs about 12 to 48 um2, l about
   0.9 to 1.8 um (27 C). Over l = 1 to 2 um the kit's nfet_01v8 at that W/L
   moves against the w = 2, l = 8 unit by +3.7 to +17 LSB a cell from -40 to
   125 C, with segments 1 to 31 um wide; over l = 0.8 to 8 um the drift
   crosses zero only near l = 3.2 um (+0.02 tt, -0.23 ss, +0.25 ff, main
-  devices alone), where the sigma is 0.12 to 0.17 LSB. A main device other than the unit also spreads
-  the cell against the binary group over corners (-1.91 to +1.82 LSB at
-  l = 3.2, against -0.13 to +0.20 for the unit copies), which the trim span
-  must cover.
+  devices alone), where the sigma is 0.12 to 0.17 LSB. A main device other
+  than the unit also spreads the cell against the binary group over
+  corners (-1.91 to +1.82 LSB at l = 3.2, against -0.13 to +0.20 for the
+  unit copies, trims at mid code), which the trim span must cover.
 - Fix: none drawn. The window 0.25 to 0.5 LSB cannot be met on the shared
   VBN without the temperature drift above. Keeping the unit copies and
   shrinking the 5-bit trim's span to what their own sigma and corner spread
