@@ -791,9 +791,17 @@ name the run that made them; all are schematic simulations unless stated.
   than the unit also spreads the cell against the binary group over
   corners (-1.91 to +1.82 LSB at l = 3.2, against -0.13 to +0.20 for the
   unit copies, trims at mid code), which the trim span must cover.
+- Checked: the static bench at tt without mismatch on a schematic copy
+  with the l = 1.6 cells gives INL 0.174 LSB after calibration, but 1.92 /
+  2.05 LSB INL / DNL with the codes used at 125 C, 1.71 V (rows inl_use,
+  dnl_use), against 0.194 / 0.207 for the present cells (schematic).
 - Fix: none drawn. The window 0.25 to 0.5 LSB cannot be met on the shared
-  VBN without the temperature drift above. Keeping the unit copies and
-  shrinking the 5-bit trim's span to what their own sigma and corner spread
-  need (about 2 LSB, step 1/16 LSB) makes the residues five times smaller;
-  l = 3.2 um cells (142 um2 a cell) need a span of about 7 LSB (step 0.22
-  LSB). Neither is drawn: the array is drawn from the schematic.
+  VBN without the temperature drift above; l = 3.2 um cells (142 um2 a
+  cell) would need a 5-bit span of about 7 LSB (step 0.22 LSB). Keeping the
+  unit copies (63 units) and a 5-bit trim of 1/16 LSB steps (unit: two
+  w = 0.42, l = 12 devices in series, 0.060 LSB; span 1.86 LSB) leaves
+  sigma 0.09 to 0.11 LSB against the binary group, -0.16 to +0.08 LSB over
+  corners and -0.016 LSB of common drift from -40 to 125 C; on the same
+  bench and copy it gives INL / DNL 0.065 / 0.069 LSB after calibration and
+  0.071 / 0.076 with the codes used at 125 C. Not drawn: the array is drawn
+  from the schematic; its trim's DNL, leakage and mismatch runs are open.
