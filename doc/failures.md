@@ -805,3 +805,17 @@ name the run that made them; all are schematic simulations unless stated.
   bench and copy it gives INL / DNL 0.065 / 0.069 LSB after calibration and
   0.071 / 0.076 with the codes used at 125 C. Not drawn: the array is drawn
   from the schematic; its trim's DNL, leakage and mismatch runs are open.
+
+## MSB trim span sized for twice the cells' mismatch (MSB array, open)
+- Seen: the MSB array's schematic puts a cell's mismatch at "0.2 LSB a
+  cell"; development decks on the extracted array (mismatch switch of the
+  kit on, 20 fixed seeds, tt, trims at mid code) give 0.049 / 0.059 / 0.041
+  LSB within an array and 0.080 / 0.095 / 0.066 LSB against the binary group
+  at 27 / -40 / 125 C. The 5-bit span (9.7 LSB, step 0.3125 LSB) is some 25
+  sigma wide, and its rounded residues (up to 0.156 LSB) exceed the errors
+  they correct: INL after calibration above INL before it (README, sign-off
+  runs).
+- Cause: the comment counts a multiplied segment as one unit's draw; the kit
+  divides a device's threshold mismatch by sqrt(l w mult).
+- Fix: open; the comment and the span go with the next drawn revision of the
+  array (previous entry).
