@@ -811,7 +811,7 @@ name the run that made them; all are schematic simulations unless stated.
   cell"; development decks on the extracted array (mismatch switch of the
   kit on, 20 fixed seeds, tt, trims at mid code) give 0.049 / 0.059 / 0.041
   LSB within an array and 0.080 / 0.095 / 0.066 LSB against the binary group
-  at 27 / -40 / 125 C. The 5-bit span (9.7 LSB, step 0.3125 LSB) is some 25
+  at 27 / -40 / 125 C. The 5-bit span (9.7 LSB, step 0.3125 LSB) is about 100
   sigma wide, and its rounded residues (up to 0.156 LSB) exceed the errors
   they correct: INL after calibration above INL before it (README, sign-off
   runs).
