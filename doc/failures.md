@@ -769,9 +769,9 @@ name the run that made them; all are schematic simulations unless stated.
   sweep from 1 Hz to 10 MHz: 0.4 to 0.5 CPU-minutes a corner.
 
 ## MSB cells sized for 0.25 to 0.5 LSB drift against the LSB (study, open)
-- Seen: the specification's plan sizes each MSB cell's main devices for a
-  raw current sigma of 0.25 to 0.5 LSB (trims at mid code), no longer as
-  copies of the LSB unit. Development decks on the schematic (mismatch
+- Seen: MSB main devices sized for a raw cell current sigma of 0.25 to 0.5
+  LSB (trims at mid code), no longer as copies of the LSB unit, so that a
+  5-bit trim of a small step covers them. Development decks on the schematic (mismatch
   switch of the kit on, 12 fixed seeds, tt; 4 segments of w = 6.37,
   l = 1.6 um, 41 um2 a cell, under the present cascodes and trims): sigma
   against the binary group 0.27 / 0.31 / 0.23 LSB at 27 / -40 / 125 C, as
@@ -813,8 +813,8 @@ name the run that made them; all are schematic simulations unless stated.
   LSB within an array and 0.080 / 0.095 / 0.066 LSB against the binary group
   at 27 / -40 / 125 C. The 5-bit span (9.7 LSB, step 0.3125 LSB) is about 100
   sigma wide, and its rounded residues (up to 0.156 LSB) exceed the errors
-  they correct: INL after calibration above INL before it (README, sign-off
-  runs).
+  they correct: INL after calibration above INL before it (sign-off runs
+  of the last two revisions, Results).
 - Cause: the comment counts a multiplied segment as one unit's draw; the kit
   divides a device's threshold mismatch by sqrt(l w mult).
 - Fix: open; the comment and the span go with the next drawn revision of the
