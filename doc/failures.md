@@ -775,7 +775,7 @@ name the run that made them; all are schematic simulations unless stated.
   switch of the kit on, 12 fixed seeds, tt; 4 segments of w = 6.37,
   l = 1.6 um, 41 um2 a cell, under the present cascodes and trims): sigma
   against the binary group 0.27 / 0.31 / 0.23 LSB at 27 / -40 / 125 C, as
-  planned, but every MSB cell moves +5.29 LSB against the binary group from
+  sized, but every MSB cell moves +5.29 LSB against the binary group from
   -40 to 125 C (the same for all 15 cells; without mismatch +5.29, +5.17
   and +5.39 LSB at tt, ss and ff). Codes found at one extreme and used at
   the other would put about 5 LSB of DNL on every MSB boundary (rows
