@@ -803,8 +803,12 @@ name the run that made them; all are schematic simulations unless stated.
   sigma 0.09 to 0.11 LSB against the binary group, -0.16 to +0.08 LSB over
   corners and -0.016 LSB of common drift from -40 to 125 C; on the same
   bench and copy it gives INL / DNL 0.065 / 0.069 LSB after calibration and
-  0.071 / 0.076 with the codes used at 125 C. Not drawn: the array is drawn
-  from the schematic; its trim's DNL, leakage and mismatch runs are open.
+  0.071 / 0.076 with the codes used at 125 C; at ff_cold with the kit's
+  mismatch (samples 1 and 2) INL 0.094 to 0.132 LSB after calibration
+  against 0.193 to 0.340 before, inl_use 0.098 to 0.178, dnl_use 0.083 to
+  0.107, trim-code margin 0.375 at least. Not drawn: the array is drawn from
+  the schematic; its trim's DNL and leakage runs and the other corners are
+  open.
 
 ## MSB trim span sized for twice the cells' mismatch (MSB array, open)
 - Seen: the MSB array's schematic puts a cell's mismatch at "0.2 LSB a
