@@ -792,3 +792,69 @@ name the run that made them; all are schematic simulations unless stated.
   proportion; the count falls only by the switch-gate isolation (8 devices
   a driver, 22 %), which the feedthrough target needs. Schematic with the
   extracted array, development runs; all figures at tt unless stated.
+
+## MSB cell output impedance bench: an operating point a cell (benches)
+- Seen: the first cell output impedance bench measured all 15 MSB cells,
+  one AC analysis each; it had not ended after the bench's 5 minutes at tt.
+- Cause: ngspice solves the operating point again for every AC analysis,
+  16 s of the whole DAC with the extracted array at tt: 15 cells cost some
+  4 minutes before the deck's own parse.
+- Fix: one cell, the one whose S node carries the most extracted wiring
+  capacitance (the lowest impedance at 10 MHz; cell 6, 100.7 fF), in one AC
+  sweep from 1 Hz to 10 MHz: 0.4 to 0.5 CPU-minutes a corner.
+
+## MSB cells sized for 0.25 to 0.5 LSB drift against the LSB (study, open)
+- Seen: MSB main devices sized for a raw cell current sigma of 0.25 to 0.5
+  LSB (trims at mid code), no longer as copies of the LSB unit, so that a
+  5-bit trim of a small step covers them. Development decks on the schematic (mismatch
+  switch of the kit on, 12 fixed seeds, tt; 4 segments of w = 6.37,
+  l = 1.6 um, 41 um2 a cell, under the present cascodes and trims): sigma
+  against the binary group 0.27 / 0.31 / 0.23 LSB at 27 / -40 / 125 C, as
+  sized, but every MSB cell moves +5.29 LSB against the binary group from
+  -40 to 125 C (the same for all 15 cells; without mismatch +5.29, +5.17
+  and +5.39 LSB at tt, ss and ff). Codes found at one extreme and used at
+  the other would put about 5 LSB of DNL on every MSB boundary (rows
+  inl_use, dnl_use: 1.0, 0.75).
+- Cause: the main devices share VBN with the LSB unit (w = 2, l = 8), so at
+  a fixed current their total W/L is fixed (14.75 for 59 LSB) and their gate
+  area goes as L squared: 0.25 to 0.5 LSB needs about 12 to 48 um2, l about
+  0.9 to 1.8 um (27 C). Over l = 1 to 2 um the kit's nfet_01v8 at that W/L
+  moves against the w = 2, l = 8 unit by +3.7 to +17 LSB a cell from -40 to
+  125 C, with segments 1 to 31 um wide; over l = 0.8 to 8 um the drift
+  crosses zero only near l = 3.2 um (+0.02 tt, -0.23 ss, +0.25 ff, main
+  devices alone), where the sigma is 0.12 to 0.17 LSB. A main device other
+  than the unit also spreads the cell against the binary group over
+  corners (-1.91 to +1.82 LSB at l = 3.2, against -0.13 to +0.20 for the
+  unit copies, trims at mid code), which the trim span must cover.
+- Checked: the static bench at tt without mismatch on a schematic copy
+  with the l = 1.6 cells gives INL 0.174 LSB after calibration, but 1.92 /
+  2.05 LSB INL / DNL with the codes used at 125 C, 1.71 V (rows inl_use,
+  dnl_use), against 0.194 / 0.207 for the present cells (schematic).
+- Fix: none drawn. The window 0.25 to 0.5 LSB cannot be met on the shared
+  VBN without the temperature drift above; l = 3.2 um cells (142 um2 a
+  cell) would need a 5-bit span of about 7 LSB (step 0.22 LSB). Keeping the
+  unit copies (63 units) and a 5-bit trim of 1/16 LSB steps (unit: two
+  w = 0.42, l = 12 devices in series, 0.060 LSB; span 1.86 LSB) leaves
+  sigma 0.09 to 0.11 LSB against the binary group, -0.16 to +0.08 LSB over
+  corners and -0.016 LSB of common drift from -40 to 125 C; on the same
+  bench and copy it gives INL / DNL 0.065 / 0.069 LSB after calibration and
+  0.071 / 0.076 with the codes used at 125 C; at ff_cold with the kit's
+  mismatch (samples 1 and 2) INL 0.094 to 0.132 LSB after calibration
+  against 0.193 to 0.340 before, inl_use 0.098 to 0.178, dnl_use 0.083 to
+  0.107, trim-code margin 0.375 at least. Not drawn: the array is drawn from
+  the schematic; its trim's DNL and leakage runs and the other corners are
+  open.
+
+## MSB trim span sized for twice the cells' mismatch (MSB array, open)
+- Seen: the MSB array's schematic puts a cell's mismatch at "0.2 LSB a
+  cell"; development decks on the extracted array (mismatch switch of the
+  kit on, 20 fixed seeds, tt, trims at mid code) give 0.049 / 0.059 / 0.041
+  LSB within an array and 0.080 / 0.095 / 0.066 LSB against the binary group
+  at 27 / -40 / 125 C. The 5-bit span (9.7 LSB, step 0.3125 LSB) is about 100
+  sigma wide, and its rounded residues (up to 0.156 LSB) exceed the errors
+  they correct: INL after calibration above INL before it (sign-off runs
+  of the last two revisions, Results).
+- Cause: the comment counts a multiplied segment as one unit's draw; the kit
+  divides a device's threshold mismatch by sqrt(l w mult).
+- Fix: open; the comment and the span go with the next drawn revision of the
+  array (previous entry).
