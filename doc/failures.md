@@ -858,3 +858,55 @@ name the run that made them; all are schematic simulations unless stated.
   divides a device's threshold mismatch by sqrt(l w mult).
 - Fix: open; the comment and the span go with the next drawn revision of the
   array (previous entry).
+
+## IREF pin too close to VDD for a PMOS mirror (bias, open)
+- Seen: the IREF pin is the follower's gate, 0.14 V below VDD at ss_cold
+  (0.35 V at tt, 0.60 V at ff_hot). A 1:1 kit PMOS mirror (w = 40, l = 1,
+  its diode fed an ideal 31.25 uA) from VDD delivers 9.35 % less than
+  nominal at ss_cold, 3.24 % at tt, 4.41 % at ss_hot, 1.46 % at ff_hot,
+  2.77 % at ff_cold (IREF mirror bench, schematic, row iref_mirror, 1 %).
+- Cause: the mirror's diode needs 1.00 to 1.26 V; its output device, with
+  0.14 V, sits deep in triode. The pin's voltage is set by the follower's
+  gate, VBN plus a weak-inversion gate voltage.
+- First cut, not in this revision: a low-threshold PMOS source follower
+  between the pin and the follower's gate (pfet_01v8_lvt w = 20, l = 1, its
+  body at VDD), biased 31 uA from the VBC branch's mirror (pfet_01v8 w = 4,
+  l = 1 on node p): the pin sat 0.88 to 1.25 V below VDD and the mirror
+  delivered within 0.06 to 0.88 % at the five corners (worst ss_cold). With
+  its body tied to its source and a 100 kohm bias resistor instead, ss_cold
+  read 1.04 %. Held back by the static bench's drift self-check (below).
+
+## Reference search decided on a bias still starting (bias, open)
+- Seen: with VDD up, IREF and CLKC started together from zero and RST_N
+  released one CLKC cycle later, the seven reference decisions (falling
+  CLKC edges at 1.80 to 2.40 us) read inputs up to 20.2 LSB (tt) and 23.1
+  LSB (ss_cold) off those of a settled start; the reference code ended at
+  96 (tt) and 112 (ss_cold) instead of 66. At the first decision VBC was
+  300 mV (tt) and 538 mV (ss_cold) short (power-up bench, schematic with
+  the extracted array).
+- Cause: IREF alone charges the loop's 52 pF node to 1.4 to 1.6 V before
+  VBN rises, and VBC's 20 pF then fills from a branch current that grows
+  with VBN; the loop's crossover of 0.4 to 0.7 MHz settles what is left.
+  With 52 pF the arrays' current came within 1e-4 of its final value only
+  3.9 us (ss_cold) and 4.3 us (ss_hot) after IREF started (a development
+  deck of the bias and arrays alone).
+- First cut, not in this revision: with the level shifter above the loop's
+  node sits at 0.6 to 0.8 V, so IREF reaches it in about 0.5 us; the loop
+  capacitor halved (32 units, 26 pF, zero resistor 3.2 kohm: crossover
+  0.65 to 1.6 MHz, phase margin 72 to 96 degrees); a start-up device
+  (pfet_01v8_hvt w = 1, l = 1, gate on VBC) lifting the follower's gate
+  until VBC rises, 1 pA (tt) to 21 nA (ff_hot) once settled. The seven
+  inputs then lay within 0.0093 LSB (ss_hot) of a settled start's, with the
+  same reference code at every corner; its planted fault (the start-up's
+  gate tied to VDD) read 8.79 LSB at tt. 24 units of loop capacitor did not
+  settle at ss_cold within 5 us: not kept. Bias recovery worst wait 0.0128
+  to 0.0177 LSB (0.0091 to 0.0119 before); at full scale the bias at the
+  first decision was still 0.52 LSB-equivalent off at ss_hot, while the
+  decisions, which compare cells that the bias scales alike, were within
+  0.0093 LSB.
+- Why held back: the static bench at tt failed its drift self-check with
+  it: the first state after the trims change to mid code still moved
+  0.0037 LSB over its hold's last quarter (limit 0.002; every other state
+  0.0007 LSB or less), its figures otherwise the main job's. Suspect: the
+  level shifter's bias follows VBN through the VBC branch's mirror, a second
+  path from VBN back to the follower's gate. Not analysed.
