@@ -185,6 +185,65 @@ Why offset and loads cancel: with x the comparator offset as a current, step
 BIN + r1 + r2k, where r1 and r2k are the rounded residues. r1 is common to all
 15 cells: it shows as DNL at every MSB boundary and as 0.92 r1 of endpoint INL.
 
+What calibration leaves. Each search keeps the largest code whose current
+stays below its target and then adds its rounding unit, so each residue is
+the rounding of its target onto a grid of its own trim step, offset by half a
+step from the codes: r1 within half a reference step u_r, each r2k within
+half an MSB step u_m, and each MSB cell within (u_r + u_m) / 2, about
+0.31 LSB, of BIN + 1 LSB. The dummy stands for the 1 LSB step from code 63 to
+64. Without mismatch all 15 MSB cells are alike, so r2k is common as well,
+and calibration leaves 0.924 |r1 + r2| of endpoint INL, up to 0.28 LSB.
+
+| static bench, no mismatch, schematic with the extracted array (LSB = I_REF / 16) | tt | ff_hot |
+|---|---|---|
+| codes found: reference / each MSB cell | 66 / 15 | 68 / 16 |
+| u_m; MSB rounding unit | 0.3154; 0.1518 (0.481 u_m) | 0.3148; 0.1495 (0.475 u_m) |
+| u_r; reference rounding unit | 0.2998; 0.1520 (0.507 u_r) | 0.2940; 0.1496 (0.509 u_r) |
+| reference at its code against BIN + dummy (truncated) | -0.2103 | +0.0009 |
+| r1 | -0.0583 | +0.1505 |
+| MSB cell at its code against the reference (truncated) | -0.2105 | -0.1157 |
+| r2k, every k | -0.0586 | +0.0338 |
+| r1 + r2k at the comparator's input | -0.1169 | +0.1843 |
+| MSB_k - (BIN + B0) in use, from the bench's states | -0.1168 | +0.1845 |
+| endpoint INL after calibration, 0.924 \|r1 + r2\| / bench | 0.108 / 0.108 | 0.170 / 0.170 |
+| MSB cell at mid code, RND off, against BIN + B0 (before calibration) | +0.0467 | +0.0348 |
+| endpoint INL before calibration, bench | 0.043 | 0.032 |
+
+The residues are the currents of the calibration's own configurations
+(CAL = 1, the found codes and their neighbours) held static in a
+development deck of the same netlist at the same corner; r1 and r2k are
+split with the comparator's threshold at 0 (below). Everything else
+between the searches and use stays within 0.008 LSB:
+
+- the cells' output impedance between calibration (each output carrying
+  64 LSB, 25 mV below VDD) and use (the outputs at each code): r1 + r2 at
+  the comparator's input and MSB_k - (BIN + B0) from the states agree
+  within 0.0002 LSB;
+- the dummy carries B0's current within 0.00001 LSB;
+- the bias between the searches: VBN and VBC agree within 1 uV in every
+  configuration; each trial's input in the bench's calibration transient
+  is the held state's within 0.44 uV (tt) and 0.84 uV (ff_hot), 0.0011 and
+  0.0024 LSB; the 15 MSB searches see the same inputs within 0.4 uV;
+- the comparator: one threshold serves every search; the comparator alone
+  trips at -0.09 uV (tt) and -0.38 uV (ff_hot) (comparator transfer bench),
+  inside the bracket of each run's decisions, and it cancels;
+- the rounding units: the MSB's is 0.475 to 0.481 of its step, the
+  reference's 0.507 to 0.509, which moves r1 + r2 by -0.004 (tt) and
+  -0.005 LSB (ff_hot) from exact halves.
+
+What remains is the rounding itself. At ff_hot the reference at code 68
+lies within 0.001 LSB of BIN + dummy, so its rounding unit puts r1 at a
+whole half step; that trial read -0.53 uV in the transient (+0.31 uV held)
+against the comparator's trip at -0.38 uV, and code 67 would have left
+-0.131 LSB (INL about 0.12 LSB). At
+both corners the MSB cell at mid code sits 0.11 to 0.15 of a step above
+BIN + 1 LSB, so the values it can reach after calibration (its code plus
+the rounding unit) lie at -0.117 and +0.198 LSB (tt), -0.131 and +0.184 LSB
+(ff_hot) from it: with r1 = 0 it would still keep 0.117 and 0.131 LSB
+(INL 0.108 and about 0.12 LSB). How
+the MSB cell's main part is sized against the trim step is open (the
+sign-off's pending list, cal_floor).
+
 ## 6. Design targets
 
 Targets each block is designed to, so that the rows of section 7 hold. A

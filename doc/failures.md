@@ -757,3 +757,43 @@ name the run that made them; all are schematic simulations unless stated.
   sample 1 as in the CI run within 0.00001 LSB; sample 2 completes, INL
   0.183 LSB; all four states decks reach their operating point by gmin
   stepping, none by a transient.
+
+## Calibration leaves more INL than it finds without mismatch (static bench, open)
+- Seen: static bench without mismatch at tt and ff_hot on commit a148bdc
+  (signoff sim, samples 0, schematic with the extracted array): INL 0.108
+  LSB after calibration against 0.043 before at tt, 0.170 against 0.032 at
+  ff_hot; every MSB cell ends at code 15 (tt) or 16 (ff_hot), the
+  reference at 66 or 68.
+- Cause: the rounding of the two searches, nothing else of weight. From the
+  run's own states and decisions, and the calibration's configurations held
+  static with CAL = 1 in a development deck: each MSB cell ends
+  r1 + r2 = -0.1169 LSB (tt) and +0.1843 LSB (ff_hot) from BIN + dummy at the
+  comparator's input, and -0.1168 and +0.1845 LSB from BIN + B0 in use; with
+  all cells alike the endpoint INL is 0.924 times that, 0.108 and 0.170 LSB.
+  r1 = -0.058 and +0.151 LSB, r2 = -0.059 and +0.034 LSB, each the
+  truncated residue plus the rounding unit (datasheet section 5). At ff_hot
+  the reference at code 68 lies within 0.001 LSB of BIN + dummy, so its
+  rounding unit adds a whole half step (0.150 LSB); that trial decided
+  0.15 uV from the comparator's trip, and code 67 would have left -0.131
+  LSB. The MSB cell at mid
+  code, before calibration, sits 0.035 to 0.047 LSB above BIN + 1 LSB, and
+  after calibration it can only reach its code plus half a step: -0.117 or
+  +0.198 LSB (tt), -0.131 or +0.184 LSB (ff_hot).
+- Parts that are not the rounding, each in LSB of r1 + r2: the cells' output
+  impedance between calibration and use 0.0002; the dummy against B0
+  0.00001; the bias and settling between the searches 0.0024 at most; the
+  comparator's threshold, one for every search, within 0.001 of 0 (the
+  comparator alone trips at -0.09 and -0.38 uV); the rounding units, 0.475
+  to 0.481 of the MSB step and 0.507 to 0.509 of the reference step, -0.004
+  (tt) and -0.005 (ff_hot).
+- Not cut: the largest of those parts, the rounding units, is drawn in the
+  array, and exact halves would move r1 + r2 to -0.113 (tt) and +0.190 LSB
+  (ff_hot), 0.004 better at tt and 0.005 worse at ff_hot. The logic's
+  sequence cannot do better with a half-step rounding unit: tested as one
+  more bit of each search it would truncate to half a step, leaving
+  residues of 0 to half a step, a quarter step low on average, no smaller
+  in rms than the rounding.
+- Open: the MSB cell's main part against the trim step, so that the values
+  reachable after calibration lie about BIN + 1 LSB (the sign-off's pending
+  list, cal_floor). Without mismatch r1 + r2 may reach (u_r + u_m) / 2,
+  0.30 to 0.31 LSB, INL 0.28 LSB.
