@@ -6,16 +6,17 @@
 //
 // Cycle count. E0 is the first rising CLKC edge with RST_N high; E(n) the
 // n-th rising edge after it. With N comparisons a bit (N = 1 or 16):
-//   E0                      cells 15..22 enabled
+//   E0                      cells 15..22 enabled, RND[15] = 1
 //   E1 .. E16               16 wait cycles; no decision is used
-//   E17 .. E(16+7N)         TRIM_R decisions, N a bit, MSB first;
-//                           at E(16+7N) the last bit and RND[15] = 1 are set
-//                           and cell 0 is swapped in
+//   E17 .. E(16+7N)         TRIM_R decisions, N a bit, MSB first, with
+//                           RND[15] = 1 from E0; at E(16+7N) TRIM_R takes
+//                           the code found plus one, RND[15] = 0, and cell 0
+//                           is swapped in with RND[0] = 1
 //   cell k, swapped in at S = E(16+7N+k(2+5N)): S+1, S+2 settle (2 cycles),
-//                           S+3 .. S+2+5N TRIM_M decisions; at S+2+5N the
-//                           last bit and RND[k] = 1 are set and cell k+1 (or,
-//                           after cell 14, normal operation with CAL = 0) is
-//                           swapped in
+//                           S+3 .. S+2+5N TRIM_M decisions; at S+2+5N
+//                           TRIM_M takes the code found plus one, RND[k] = 0,
+//                           and cell k+1 (with RND[k+1] = 1) or, after cell
+//                           14, normal operation with CAL = 0 is swapped in
 //   16 cycles later         DONE = 1 (and ERR)
 // so DONE rises at E(16 + 7N + 15(2 + 5N) + 16): E144 at N = 1, E1374 at
 // N = 16 (datasheet section 5). STB is high from the edge before each used
@@ -90,11 +91,18 @@ module bcd_cal_core (
   // Search polarity (the IP's interface): step 3 keeps the trial TRIM_R bit on
   // CMP = 0 (reference on OUTN still below the binary group on OUTP);
   // step 4 keeps the trial TRIM_M bit on CMP = 1 (cell k on OUTP still below
-  // the reference). Both keep the largest code whose current stays below
-  // its target, and RND turns that truncation into rounding.
-  logic [6:0] tr_next;
-  logic [4:0] tm_cur, tm_next;
+  // the reference). Both keep the largest code c whose current plus the
+  // rounding unit (half a step, on during the search) stays below its
+  // target; code c + 1, with the rounding unit off, is then the code
+  // nearest the target: the search rounds onto the trim codes themselves,
+  // for which the cells are sized (datasheet section 5).
+  logic [6:0] tr_next, tr_round;
+  logic [4:0] tm_cur, tm_next, tm_round;
   assign tm_cur = trim_m[5*kcell +: 5];
+  // c + 1, held at full scale: a search that ended at full scale (or at 0)
+  // sets ERR
+  assign tr_round = (tr_next == 7'd127) ? 7'd127 : tr_next + 7'd1;
+  assign tm_round = (tm_next == 5'd31) ? 5'd31 : tm_next + 5'd1;
 
   always_comb begin
     tr_next = trim_r;
@@ -105,15 +113,12 @@ module bcd_cal_core (
     if (bitn != 3'd0) tm_next[bitn - 3'd1] = 1'b1;
   end
 
-  // ERR: a final code at 0 or full scale means a stuck comparator or
-  // a trim out of range; DONE still rises.
+  // ERR: a search that ended at code 0 or full scale means a stuck
+  // comparator or a trim out of range; DONE still rises.
   logic end_code;
-  always_comb begin
-    end_code = (trim_r == 7'd0) || (trim_r == 7'd127);
-    for (int k = 0; k < 15; k++)
-      if (trim_m[5*k +: 5] == 5'd0 || trim_m[5*k +: 5] == 5'd31)
-        end_code = 1'b1;
-  end
+  logic tr_end, tm_end;
+  assign tr_end = (tr_next == 7'd0) || (tr_next == 7'd127);
+  assign tm_end = (tm_next == 5'd0) || (tm_next == 5'd31);
 
   always_ff @(posedge clkc or negedge rst_n) begin
     if (!rst_n) begin
@@ -126,6 +131,7 @@ module bcd_cal_core (
       ones   <= 5'd0;
       kcell  <= 4'd0;
       n16    <= 1'b0;
+      end_code <= 1'b0;
       cal    <= 1'b1;
       stb    <= 1'b0;
       en     <= EN_PARK;
@@ -141,6 +147,7 @@ module bcd_cal_core (
           // configuration that step 3 compares, so the 16 cycles cover both
           // bias start-up and its settling
           en  <= EN_REF;
+          rnd <= 16'h8000;   // the reference's rounding unit, on through its search
           n16 <= navg;
           cnt <= 4'd0;
           st  <= ST_WAIT;
@@ -165,11 +172,13 @@ module bcd_cal_core (
             ones   <= 5'd0;
             if (bitn != 3'd0) bitn <= bitn - 3'd1;
             else begin
-              // step 3 done: rounding unit on only now, then
+              // step 3 done: the code found plus one, rounding unit off;
               // step 4 for k = 0:
-              // binary group and dummy parked, cell 0 to OUTP, reference
-              // stays on OUTN
-              rnd[15] <= 1'b1;
+              // binary group and dummy parked, cell 0 to OUTP with its
+              // rounding unit on, reference stays on OUTN
+              trim_r  <= tr_round;
+              if (tr_end) end_code <= 1'b1;
+              rnd     <= 16'h0001;
               stb     <= 1'b0;
               kcell   <= 4'd0;
               en      <= 23'h008001;
@@ -198,7 +207,10 @@ module bcd_cal_core (
             ones <= 5'd0;
             if (bitn != 3'd0) bitn <= bitn - 3'd1;
             else begin
-              rnd[kcell] <= 1'b1;  // after the search, not before
+              // the code found plus one, rounding unit off
+              trim_m[5*kcell +: 5] <= tm_round;
+              if (tm_end) end_code <= 1'b1;
+              rnd        <= 16'h0000;
               stb        <= 1'b0;
               cnt        <= 4'd0;
               if (kcell == 4'd14) begin
@@ -210,6 +222,7 @@ module bcd_cal_core (
               end else begin
                 kcell <= kcell + 4'd1;
                 en    <= (23'h000001 << (kcell + 4'd1)) | 23'h008000;
+                rnd   <= 16'h0001 << (kcell + 4'd1);
                 st    <= ST_SETTLE;
               end
             end

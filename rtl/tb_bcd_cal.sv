@@ -91,21 +91,35 @@ module tb_bcd_cal;
 
   // ------------------------------------------------- expected codes
   int exp_r, exp_m[15];
+  bit exp_end;                  // a search ended at code 0 or full scale
   real ref_final;
 
   task automatic expect_codes();
     real b;
+    int c_r;
     b = bin_total();
-    // step 3: keep while CMP = 0, i.e. REF(c) - BIN + x <= 0
-    exp_r = 0;
+    // step 3, rounding unit on: keep while CMP = 0, i.e.
+    // REF(c) + RND - BIN + x <= 0; the code found plus one, held at 127
+    c_r = 0;
     for (int c = 0; c < 128; c++)
-      if (i_ref(c, 0) - b + x_off <= 0.0) exp_r = c;
-    ref_final = i_ref(exp_r, 1);
-    // step 4: keep while CMP = 1, i.e. REF_final - MSB(c) + x > 0
+      if (i_ref(c, 1) - b + x_off <= 0.0) c_r = c;
+    exp_r = (c_r == 127) ? 127 : c_r + 1;
+    exp_end = (c_r == 0 || c_r == 127);
+    expect_msb(exp_r);
+  endtask
+
+  // step 4 against the reference at code r, rounding unit on: keep while
+  // CMP = 1, i.e. REF_final - (MSB(c) + RND) + x > 0; the code found plus
+  // one, held at 31
+  task automatic expect_msb(input int r);
+    int c_m;
+    ref_final = i_ref(r, 0);
     for (int k = 0; k < 15; k++) begin
-      exp_m[k] = 0;
+      c_m = 0;
       for (int c = 0; c < 32; c++)
-        if (ref_final - i_msb(k, c, 0) + x_off > 0.0) exp_m[k] = c;
+        if (ref_final - i_msb(k, c, 1) + x_off > 0.0) c_m = c;
+      exp_m[k] = (c_m == 31) ? 31 : c_m + 1;
+      if (c_m == 0 || c_m == 31) exp_end = 1;
     end
   endtask
 
@@ -143,16 +157,17 @@ module tb_bcd_cal;
         logic        cal_x, stb_x;
         int          fin;
         fin = cell_end(14);
+        // RND: only the searching cell's rounding unit, through its search
         if (edge_n < ref_end()) begin
-          en_x = 23'h7F8000; rnd_x = 16'h0000; cal_x = 1'b1;
+          en_x = 23'h7F8000; rnd_x = 16'h8000; cal_x = 1'b1;
         end else if (edge_n < fin) begin
           int k;
           k = (edge_n - ref_end()) / (2 + 5 * nn);
           en_x  = (23'h1 << k) | 23'h008000;
-          rnd_x = 16'h8000 | ((16'h1 << k) - 16'h1);
+          rnd_x = 16'h1 << k;
           cal_x = 1'b1;
         end else begin
-          en_x = 23'h3F7FFF; rnd_x = 16'hFFFF; cal_x = 1'b0;
+          en_x = 23'h3F7FFF; rnd_x = 16'h0000; cal_x = 1'b0;
         end
         if (en !== en_x)   sched_fail($sformatf("EN %h, expected %h", en, en_x));
         if (rnd !== rnd_x) sched_fail($sformatf("RND %h, expected %h", rnd, rnd_x));
@@ -166,17 +181,17 @@ module tb_bcd_cal;
         if (done !== (edge_n >= fin + 16)) sched_fail($sformatf("DONE %b", done));
         if (done === 1'b1 && done_edge < 0) done_edge = edge_n;
         // TRIM_R: mid code until its first decision (E17), frozen from the
-        // edge that sets RND[15] on
+        // edge that ends its search
         if (edge_n < 17 && trim_r !== 7'd64) sched_fail("TRIM_R left 64 early");
         if (edge_n == ref_end()) tr_saved = trim_r;
         if (edge_n > ref_end() && trim_r != tr_saved)
-          sched_fail("TRIM_R moved after RND[15]");
+          sched_fail("TRIM_R moved after its search");
         for (int k = 0; k < 15; k++) begin
           if (edge_n < cell_start(k) + 3 && tm(k) != 16)
             sched_fail($sformatf("TRIM_M%0d left 16 early", k));
           if (edge_n == cell_end(k)) tm_saved[k] = tm(k);
           if (edge_n > cell_end(k) && tm(k) != tm_saved[k])
-            sched_fail($sformatf("TRIM_M%0d moved after RND[%0d]", k, k));
+            sched_fail($sformatf("TRIM_M%0d moved after its search", k));
         end
       end
     end
@@ -238,9 +253,7 @@ module tb_bcd_cal;
   endfunction
 
   function automatic bit any_end_code();
-    bit e = (exp_r == 0 || exp_r == 127);
-    for (int k = 0; k < 15; k++) if (exp_m[k] == 0 || exp_m[k] == 31) e = 1;
-    return e;
+    return exp_end;
   endfunction
 
   // One calibration against the DAC model; checks codes, ERR, cycle count
@@ -327,7 +340,7 @@ module tb_bcd_cal;
       worst = 0.0;
       for (int k = 0; k < 15; k++) begin
         real d;
-        d = i_msb(k, tm(k), 1) - bin_total();
+        d = i_msb(k, tm(k), 0) - bin_total();
         if (d < 0) d = -d;
         if (d > worst) worst = d;
       end
@@ -336,25 +349,27 @@ module tb_bcd_cal;
     end
     x_off = 0.0;
 
-    // 5. a cell beyond the trim range: code at its end, ERR = 1, DONE = 1
+    // 5. a cell beyond the trim range: its search ends at code 0 (code 1
+    //    after it), ERR = 1, DONE = 1
     set_errors(4001, 0.3, 0.0);
     e_m[9] = 6.0;               // 65 LSB + trim > 64 LSB even at code 0
     dac_case("cell 9 out of range (ERR expected)", 0, ok);
-    report("ERR on out-of-range cell", ok && err === 1'b1 && tm(9) == 0,
+    report("ERR on out-of-range cell", ok && err === 1'b1 && tm(9) == 1,
            $sformatf("ERR=%b TM9=%0d", err, tm(9)));
 
-    // 6. CMP stuck at 0 and at 1: ERR and DONE both rise
+    // 6. CMP stuck at 0 and at 1: ERR and DONE both rise; a search that
+    //    ends at code 0 leaves code 1, one at full scale stays there
     for (int n16 = 0; n16 < 2; n16++) begin
       mode = M_ST0;
       run_cal(n16);
       ok = done === 1'b1 && err === 1'b1 && trim_r == 127 && sched_err == 0 &&
            done_edge == (n16 ? 1374 : 144);
-      for (int k = 0; k < 15; k++) if (tm(k) != 0) ok = 0;
+      for (int k = 0; k < 15; k++) if (tm(k) != 1) ok = 0;
       report("CMP stuck at 0", ok, $sformatf("N=%0d %s DONE=%b ERR=%b at E%0d",
              n16 ? 16 : 1, codes_str(), done, err, done_edge));
       mode = M_ST1;
       run_cal(n16);
-      ok = done === 1'b1 && err === 1'b1 && trim_r == 0 && sched_err == 0 &&
+      ok = done === 1'b1 && err === 1'b1 && trim_r == 1 && sched_err == 0 &&
            done_edge == (n16 ? 1374 : 144);
       for (int k = 0; k < 15; k++) if (tm(k) != 31) ok = 0;
       report("CMP stuck at 1", ok, $sformatf("N=%0d %s DONE=%b ERR=%b at E%0d",
@@ -364,23 +379,25 @@ module tb_bcd_cal;
 
     // 7. tie rule at N = 16: a comparator giving exactly 8 of 16 ones in
     //    every window (any 16 consecutive cycles of a 16-periodic pattern)
-    //    decides CMP = 0: TRIM_R bits kept (127), TRIM_M bits dropped (0).
-    //    9 of 16 decides CMP = 1: the opposite codes.
+    //    decides CMP = 0: TRIM_R bits kept (127), TRIM_M bits dropped (0,
+    //    code 1 after the search). 9 of 16 decides CMP = 1: the opposite
+    //    codes.
     mode = M_PAT;
     pattern = 16'b0110_1001_1001_0110;   // 8 ones
     run_cal(1);
     ok = done === 1'b1 && err === 1'b1 && trim_r == 127 && sched_err == 0;
-    for (int k = 0; k < 15; k++) if (tm(k) != 0) ok = 0;
+    for (int k = 0; k < 15; k++) if (tm(k) != 1) ok = 0;
     report("tie 8 of 16 counts as CMP = 0", ok, codes_str());
     pattern = 16'b0110_1001_1101_0110;   // 9 ones
     run_cal(1);
-    ok = done === 1'b1 && err === 1'b1 && trim_r == 0 && sched_err == 0;
+    ok = done === 1'b1 && err === 1'b1 && trim_r == 1 && sched_err == 0;
     for (int k = 0; k < 15; k++) if (tm(k) != 31) ok = 0;
     report("9 of 16 counts as CMP = 1", ok, codes_str());
     mode = M_DAC;
 
     // 8. noise at N = 16 (sigma 0.25 LSB a comparison, fixed seed): codes
-    //    within one step of the noiseless ones
+    //    within one step of the noiseless ones, the MSB codes' against the
+    //    reference code found (a reference one step off moves them all)
     set_errors(5001, 0.83, 0.4);
     expect_codes();
     sigma = 0.25;
@@ -390,6 +407,7 @@ module tb_bcd_cal;
       int mx;
       mx = trim_r - exp_r; if (mx < 0) mx = -mx;
       ok = mx <= 1 && done === 1'b1 && done_edge == 1374 && sched_err == 0;
+      expect_msb(trim_r);
       for (int k = 0; k < 15; k++) if (tm(k) - exp_m[k] > 1 || exp_m[k] - tm(k) > 1) ok = 0;
       report("noise 0.25 LSB at N = 16, seed 77", ok,
              $sformatf("got %s noiseless %s", codes_str(), exp_str()));
@@ -411,7 +429,7 @@ module tb_bcd_cal;
     begin
       bit mid_ok, rs_ok;
       string pre_s;
-      mid_ok = cal === 1'b1 && en[4] === 1'b1 && rnd[3] === 1'b1 && rnd[4] === 1'b0;
+      mid_ok = cal === 1'b1 && en[4] === 1'b1 && rnd === 16'h0010;
       pre_s = $sformatf("before: CAL=%b EN=%h RND=%h", cal, en, rnd);
       mon_on = 1'b0;
       rst_n = 1'b0;
