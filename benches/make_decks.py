@@ -361,26 +361,28 @@ def recovery_plan():
     # reset: CAL = 1, all parked, trims at mid code, RND off; code 0
     ev.append((t, {"CAL": 1, "EN": [0] * 23, "code": 0}))
     t += 500e-9
-    # release: the reference configuration, 16 cycles
-    ev.append((t, {"EN": EN_REF}))
+    # release: the reference configuration with its rounding unit on,
+    # 16 cycles
+    ev.append((t, {"EN": EN_REF, "RND15": 1}))
     meas.append(("release", t + 16 * cyc, t + 26 * cyc))
     t += 26 * cyc
     trials, final = sar_codes(7, 70)
     for c in trials:
         ev.append((t, {"TR": c}))
         t += cyc
-    ev.append((t, {"TR": final, "RND15": 1}))
+    # the code found plus one, rounding unit off (rtl/bcd_cal.sv)
+    ev.append((t, {"TR": final + 1, "RND15": 0}))
     for k in (0, 1):
         en = [0] * 23
         en[k] = en[15] = 1
-        ev.append((t, {"EN": en}))
+        ev.append((t, {"EN": en, f"RND{k}": 1}))
         meas.append((f"swap{k}", t + 2 * cyc, t + 12 * cyc))
         t += 12 * cyc
         trials, final = sar_codes(5, 17 - k)
         for c in trials:
             ev.append((t, {f"TM{k}": c}))
             t += cyc
-        ev.append((t, {f"TM{k}": final, f"RND{k}": 1}))
+        ev.append((t, {f"TM{k}": final + 1, f"RND{k}": 0}))
     # the last cell's search ends: CAL = 0, normal enables, 16 cycles
     ev.append((t, {"CAL": 0, "EN": EN_NORM}))
     meas.append(("final", t + 16 * cyc, t + 26 * cyc))
