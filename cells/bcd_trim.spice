@@ -8,8 +8,9 @@
 * the pair 0.02 LSB (first-cut stack bench, tt, schematic).
 * Bit b is 2^b units as devices of multiplicity 2^b (the kit scales a
 * device's mismatch by its multiplicity).
-* Rounding unit: four such devices in series, half a unit, on after the
-* search: the successive approximation's truncation becomes rounding.
+* Rounding unit: four such devices in series, half a unit, on through the
+* search, which then ends one code up: the successive approximation rounds
+* onto the trim codes (datasheet section 5).
 * Every bit and the rounding unit have a cascode at VBC: without it the S
 * node's switching reached VBN through the trim devices' drain overlap.
 * Each bit steers through an NMOS switch into S; while it is off a PMOS on

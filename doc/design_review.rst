@@ -26,9 +26,10 @@ datasheet section 6 fails), low (a bench or document fault).
        0.5 LSB low (r1, common to all MSB cells), DNL at the MSB boundaries
        0.75 to 1.1 LSB.
      - high
-     - A rounding unit of half a trim step beside each trim DAC, on after its
-       search (datasheet sections 4.2, 5).
-     - Logic bench (RND after each search, codes frozen after it); static
+     - A rounding unit of half a trim step beside each trim DAC, on through
+       its search, the code found then stepped up by one (datasheet sections
+       4.2, 5).
+     - Logic bench (RND through each search only, codes frozen after it); static
        bench prints dnl_boundary_lsb. Logic bench 34 of 34 cases pass; DNL at the MSB boundaries in the sign-off run's static figures (README, Results).
    * - DR2
      - A reference span sized at 200 ohm covers only +-10.2 mV at 166 ohm

@@ -172,9 +172,14 @@ run` on a fresh clone with an empty HOME, 17.3 minutes in all): INL / DNL
 0.108 / 0.115 LSB after calibration and 0.043 / 0.046 before, gain error
 -0.181 %, calibration 14.43 us, reference code 66, every MSB code 15; 10.2,
 3.3 and 1.7 CPU-minutes for its three decks. Without mismatch calibration
-leaves more INL than it finds: the floor it leaves is the rounding of its
-two searches, every other part within 0.008 LSB (datasheet section 5); how
-the MSB cell is sized against the trim step is the next design work.
+left more INL than it found: each rounding unit, switched on after its
+search, left the cells half a trim step off the codes they are sized for.
+The logic now rounds onto the trim codes (datasheet section 5): static
+bench without mismatch (signoff sim, samples 0) INL / DNL 0.043 / 0.046 LSB
+at tt and 0.032 / 0.035 at ff_hot, the figures before calibration,
+reference code 67 and 68, every MSB code 16; every other part of the floor
+stays within 0.008 LSB. How the MSB cell is sized against the trim step is
+the next design work.
 
 Comparator bench with the strobe: decision 1.59 / 2.33 / 1.12 ns (tt /
 ss_hot / ff_cold), Q and the latch static through two cycles with STB low

@@ -75,8 +75,9 @@ dummy units around it (section 9).
 Binary trim sources beside each cell, 0.3125 LSB nominal a unit, each bit
 through an NMOS switch into the cell's node S; an off bit sends its current to
 VDD through a PMOS, so the unit stays in saturation. The rounding unit (RND),
-half a unit, is off during a search and on after it: the successive
-approximation's truncation becomes rounding.
+half a unit, is on through its trim's search and off after it, when the code
+found steps up by one: the successive approximation rounds onto the trim
+codes themselves, for which the cells are sized (section 5).
 
 - 5-bit (MSB cells): unit = two w = 1.4, l = 8 devices in series; range 0 to
   9.7 LSB, code 16 gives 64 LSB in all.
@@ -168,14 +169,16 @@ of steps 2, 4 and 5.
 1. Reset (RST_N low): CAL = 1, every cell parked, trims at mid code, RND = 0,
    DONE = 0, ERR = 0. Reset may come at any time.
 2. At release: cells 15..22 enabled (reference to OUTN, binary group and dummy
-   to OUTP), then 16 cycles for the bias to start and settle.
+   to OUTP) and RND[15] = 1, then 16 cycles for the bias to start and settle.
 3. Reference search: 7 bits on TRIM_R, MSB first, each a majority of N
-   comparisons (a tie of 8 in 16 counts as CMP = 0); then RND[15] = 1.
+   comparisons (a tie of 8 in 16 counts as CMP = 0); then TRIM_R = the code
+   found + 1 (held at 127) and RND[15] = 0.
 4. For each MSB cell k = 0..14: binary group and dummy parked, cell k to
-   OUTP, 2 cycles to settle, 5 bits on its trim, then RND[k] = 1.
+   OUTP with RND[k] = 1, 2 cycles to settle, 5 bits on its trim, then
+   TRIM_M = the code found + 1 (held at 31) and RND[k] = 0.
 5. CAL = 0, normal enables (cells 0..14 and 16..21 on, 15 and 22 parked),
-   16 cycles, then DONE = 1; ERR = 1 if any trim code ended at 0 or at full
-   scale.
+   16 cycles, then DONE = 1; ERR = 1 if any search ended at code 0 or at
+   full scale.
 
 Cycles at N = 1: 16 + 7 + 15 x (2 + 5) + 16 = 144 (14.4 us); at N = 16:
 1374 (137.4 us).
@@ -185,35 +188,44 @@ Why offset and loads cancel: with x the comparator offset as a current, step
 BIN + r1 + r2k, where r1 and r2k are the rounded residues. r1 is common to all
 15 cells: it shows as DNL at every MSB boundary and as 0.92 r1 of endpoint INL.
 
-What calibration leaves. Each search keeps the largest code whose current
-stays below its target and then adds its rounding unit, so each residue is
-the rounding of its target onto a grid of its own trim step, offset by half a
-step from the codes: r1 within half a reference step u_r, each r2k within
-half an MSB step u_m, and each MSB cell within (u_r + u_m) / 2, about
-0.31 LSB, of BIN + 1 LSB. The dummy stands for the 1 LSB step from code 63 to
-64. Without mismatch all 15 MSB cells are alike, so r2k is common as well,
-and calibration leaves 0.924 |r1 + r2| of endpoint INL, up to 0.28 LSB.
+What calibration leaves. With its rounding unit on, each search keeps the
+largest code c whose current plus half a step stays below its target, so
+code c + 1, with the rounding unit off, is the trim code nearest the target:
+each residue is that of rounding onto the trim codes themselves, r1 within
+half a reference step u_r, each r2k within half an MSB step u_m, and each MSB
+cell within (u_r + u_m) / 2, about 0.31 LSB, of BIN + 1 LSB (the dummy
+stands for the step from code 63 to 64). The rounding unit only sets where
+the rounding turns; it carries no current in use. Without mismatch all 15
+MSB cells are alike, r2k is common too, and calibration leaves
+0.924 |r1 + r2| of endpoint INL.
 
-| static bench, no mismatch, schematic with the extracted array (LSB = I_REF / 16) | tt | ff_hot |
-|---|---|---|
-| codes found: reference / each MSB cell | 66 / 15 | 68 / 16 |
-| u_m; MSB rounding unit | 0.3154; 0.1518 (0.481 u_m) | 0.3148; 0.1495 (0.475 u_m) |
-| u_r; reference rounding unit | 0.2998; 0.1520 (0.507 u_r) | 0.2940; 0.1496 (0.509 u_r) |
-| reference at its code against BIN + dummy (truncated) | -0.2103 | +0.0009 |
-| r1 | -0.0583 | +0.1505 |
-| MSB cell at its code against the reference (truncated) | -0.2105 | -0.1157 |
-| r2k, every k | -0.0586 | +0.0338 |
-| r1 + r2k at the comparator's input | -0.1169 | +0.1843 |
-| MSB_k - (BIN + B0) in use, from the bench's states | -0.1168 | +0.1845 |
-| endpoint INL after calibration, 0.924 \|r1 + r2\| / bench | 0.108 / 0.108 | 0.170 / 0.170 |
-| MSB cell at mid code, RND off, against BIN + B0 (before calibration) | +0.0467 | +0.0348 |
-| endpoint INL before calibration, bench | 0.043 | 0.032 |
+The earlier sequence switched the rounding unit on after each search
+instead, on the truncated code: the values it could reach lay half a step
+off the trim codes, and so half a step off the mid code for which the cells
+are sized. Static bench, no mismatch, schematic with the extracted array,
+in LSB = I_REF / 16 (earlier sequence: commit a148bdc; residues from the
+calibration's configurations, CAL = 1, held static in a development deck of
+the same netlist, split with the comparator's threshold at 0):
 
-The residues are the currents of the calibration's own configurations
-(CAL = 1, the found codes and their neighbours) held static in a
-development deck of the same netlist at the same corner; r1 and r2k are
-split with the comparator's threshold at 0 (below). Everything else
-between the searches and use stays within 0.008 LSB:
+| | tt, earlier | tt | ff_hot, earlier | ff_hot |
+|---|---|---|---|---|
+| codes: reference / each MSB cell | 66 / 15, RND on | 67 / 16 | 68 / 16, RND on | 68 / 16 |
+| r1 | -0.0583 | +0.0895 | +0.1505 | +0.0009 |
+| r2k, every k | -0.0586 | -0.0428 | +0.0338 | +0.0339 |
+| r1 + r2 at the comparator's input | -0.1169 | +0.0467 | +0.1843 | +0.0348 |
+| MSB_k - (BIN + B0) in use, from the bench's states | -0.1168 | +0.0465 | +0.1845 | +0.0348 |
+| endpoint INL after calibration | 0.108 | 0.043 | 0.170 | 0.032 |
+| DNL after calibration | 0.115 | 0.046 | 0.182 | 0.035 |
+| INL with the codes used at the other temperature and supply | 0.195 | 0.045 | 0.330 | 0.185 |
+| endpoint INL before calibration (mid code, RND off) | 0.043 | 0.043 | 0.032 | 0.032 |
+
+Steps at the comparator's input: u_m 0.3154 (tt) and 0.3148 LSB (ff_hot),
+u_r 0.2998 and 0.2940 LSB; rounding units 0.1518 and 0.1495 LSB (0.481 and
+0.475 u_m) on the MSB cells, 0.1520 and 0.1496 LSB (0.507 and 0.509 u_r) on
+the reference. In the earlier sequence the rounding units' departure from
+half a step moved r1 + r2 by -0.004 (tt) and -0.005 LSB (ff_hot); now it
+moves only the point where each search turns, by at most 0.008 LSB. Every
+other part between the searches and use stays within 0.0024 LSB:
 
 - the cells' output impedance between calibration (each output carrying
   64 LSB, 25 mV below VDD) and use (the outputs at each code): r1 + r2 at
@@ -226,22 +238,18 @@ between the searches and use stays within 0.008 LSB:
   0.0024 LSB; the 15 MSB searches see the same inputs within 0.4 uV;
 - the comparator: one threshold serves every search; the comparator alone
   trips at -0.09 uV (tt) and -0.38 uV (ff_hot) (comparator transfer bench),
-  inside the bracket of each run's decisions, and it cancels;
-- the rounding units: the MSB's is 0.475 to 0.481 of its step, the
-  reference's 0.507 to 0.509, which moves r1 + r2 by -0.004 (tt) and
-  -0.005 LSB (ff_hot) from exact halves.
+  inside the bracket of each run's decisions, and it cancels.
 
-What remains is the rounding itself. At ff_hot the reference at code 68
-lies within 0.001 LSB of BIN + dummy, so its rounding unit puts r1 at a
-whole half step; that trial read -0.53 uV in the transient (+0.31 uV held)
-against the comparator's trip at -0.38 uV, and code 67 would have left
--0.131 LSB (INL about 0.12 LSB). At
-both corners the MSB cell at mid code sits 0.11 to 0.15 of a step above
-BIN + 1 LSB, so the values it can reach after calibration (its code plus
-the rounding unit) lie at -0.117 and +0.198 LSB (tt), -0.131 and +0.184 LSB
-(ff_hot) from it: with r1 = 0 it would still keep 0.117 and 0.131 LSB
-(INL 0.108 and about 0.12 LSB). How
-the MSB cell's main part is sized against the trim step is open (the
+What remains is the rounding itself. Without mismatch every MSB cell now
+keeps its mid code, and the DAC keeps the error it had before calibration:
+the MSB cell at mid code lies 0.047 (tt) and 0.035 LSB (ff_hot) above
+BIN + 1 LSB, 0.15 and 0.11 of its step, inside half a step, so no code is
+nearer. With the earlier sequence the reference at ff_hot lay within
+0.001 LSB of BIN + dummy at code 68, its decision 0.15 uV from the
+comparator's trip, and the rounding unit added a whole half step to r1; now
+the nearest decision of each search lies 23 uV (tt) and 46 uV (ff_hot) from
+the trip. With mismatch each residue is still the rounding of a 0.3 LSB
+step; how the MSB cell is sized against the trim step is open (the
 sign-off's pending list, cal_floor).
 
 ## 6. Design targets

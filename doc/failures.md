@@ -758,42 +758,54 @@ name the run that made them; all are schematic simulations unless stated.
   0.183 LSB; all four states decks reach their operating point by gmin
   stepping, none by a transient.
 
-## Calibration leaves more INL than it finds without mismatch (static bench, open)
+## Calibration left more INL than it found without mismatch (logic)
 - Seen: static bench without mismatch at tt and ff_hot on commit a148bdc
   (signoff sim, samples 0, schematic with the extracted array): INL 0.108
   LSB after calibration against 0.043 before at tt, 0.170 against 0.032 at
-  ff_hot; every MSB cell ends at code 15 (tt) or 16 (ff_hot), the
-  reference at 66 or 68.
-- Cause: the rounding of the two searches, nothing else of weight. From the
-  run's own states and decisions, and the calibration's configurations held
-  static with CAL = 1 in a development deck: each MSB cell ends
-  r1 + r2 = -0.1169 LSB (tt) and +0.1843 LSB (ff_hot) from BIN + dummy at the
-  comparator's input, and -0.1168 and +0.1845 LSB from BIN + B0 in use; with
-  all cells alike the endpoint INL is 0.924 times that, 0.108 and 0.170 LSB.
-  r1 = -0.058 and +0.151 LSB, r2 = -0.059 and +0.034 LSB, each the
-  truncated residue plus the rounding unit (datasheet section 5). At ff_hot
-  the reference at code 68 lies within 0.001 LSB of BIN + dummy, so its
-  rounding unit adds a whole half step (0.150 LSB); that trial decided
-  0.15 uV from the comparator's trip, and code 67 would have left -0.131
-  LSB. The MSB cell at mid
-  code, before calibration, sits 0.035 to 0.047 LSB above BIN + 1 LSB, and
-  after calibration it can only reach its code plus half a step: -0.117 or
-  +0.198 LSB (tt), -0.131 or +0.184 LSB (ff_hot).
-- Parts that are not the rounding, each in LSB of r1 + r2: the cells' output
+  ff_hot; every MSB cell ended at code 15 (tt) or 16 (ff_hot) with its
+  rounding unit on, the reference at 66 or 68.
+- Cause: the rounding of the two searches onto values half a step off the
+  trim codes, nothing else of weight. The logic switched each rounding unit
+  on after its search, on the truncated code, so a cell could reach only
+  its code plus half a step: the MSB cell, 0.047 (tt) and 0.035 LSB (ff_hot)
+  above BIN + 1 LSB at mid code, could reach -0.117 or +0.198 LSB (tt),
+  -0.131 or +0.184 LSB (ff_hot), never its mid code. From the run's own
+  states and decisions, and the calibration's configurations held static
+  with CAL = 1 in a development deck: r1 + r2 = -0.1169 (tt) and +0.1843
+  LSB (ff_hot) at the comparator's input, -0.1168 and +0.1845 LSB from
+  BIN + B0 in use, 0.924 of which is the INL; r1 = -0.058 and +0.151, r2 =
+  -0.059 and +0.034 LSB. At ff_hot the reference at code 68 lay within
+  0.001 LSB of BIN + dummy (its decision 0.15 uV from the comparator's
+  trip), and the rounding unit added a whole half step to r1.
+- Parts that are not the rounding, in LSB of r1 + r2: the cells' output
   impedance between calibration and use 0.0002; the dummy against B0
   0.00001; the bias and settling between the searches 0.0024 at most; the
   comparator's threshold, one for every search, within 0.001 of 0 (the
-  comparator alone trips at -0.09 and -0.38 uV); the rounding units, 0.475
-  to 0.481 of the MSB step and 0.507 to 0.509 of the reference step, -0.004
-  (tt) and -0.005 (ff_hot).
-- Not cut: the largest of those parts, the rounding units, is drawn in the
-  array, and exact halves would move r1 + r2 to -0.113 (tt) and +0.190 LSB
-  (ff_hot), 0.004 better at tt and 0.005 worse at ff_hot. The logic's
-  sequence cannot do better with a half-step rounding unit: tested as one
-  more bit of each search it would truncate to half a step, leaving
-  residues of 0 to half a step, a quarter step low on average, no smaller
-  in rms than the rounding.
-- Open: the MSB cell's main part against the trim step, so that the values
-  reachable after calibration lie about BIN + 1 LSB (the sign-off's pending
-  list, cal_floor). Without mismatch r1 + r2 may reach (u_r + u_m) / 2,
-  0.30 to 0.31 LSB, INL 0.28 LSB.
+  comparator alone trips at -0.09 and -0.38 uV, comparator transfer
+  bench); the rounding units, 0.475 to 0.481 of the MSB step and 0.507 to
+  0.509 of the reference step, -0.004 (tt) and -0.005 (ff_hot). None was
+  cut: each is below the rounding by two orders, and the rounding units
+  are drawn in the array.
+- Fix: the logic keeps each rounding unit on through its search and, after
+  it, steps the code found up by one with the rounding unit off: the search
+  then rounds onto the trim codes themselves (rtl/bcd_cal.sv; datasheet
+  sections 4.2, 5). ERR now flags a search that ended at code 0 or full
+  scale. Static bench without mismatch (signoff sim, samples 0): tt INL /
+  DNL 0.043 / 0.046 LSB (0.108 / 0.115 before), reference code 67 for 66,
+  every MSB code 16 for 15 (the code found plus one), with
+  the codes used at 125 C, 1.71 V 0.045 LSB (0.195); ff_hot 0.032 / 0.035
+  LSB (0.170 / 0.182), codes 68 and 16 as before but the rounding units
+  off, at -40 C, 1.71 V 0.185 LSB (0.330). Both now equal the figures
+  before calibration; r1 + r2 = +0.0467 and +0.0348 LSB, the MSB cell's own
+  offset at mid code. The nearest decision of each search now lies 23 uV
+  (tt) and 46 uV (ff_hot) from the comparator's trip. Logic bench 34 of 34
+  (its expected codes, schedule and stuck cases follow the new sequence;
+  the noise case compares the MSB codes against the reference code found).
+  Bias recovery bench at tt with the new schedule (rounding units toggled
+  at the release, the swaps and the searches' ends): worst wait 0.0114 LSB
+  against 0.0105 with the earlier schedule run the same way (row 0.05);
+  not run at the other corners.
+- Open: with mismatch each residue is still the rounding of a 0.3 LSB step,
+  up to (u_r + u_m) / 2, 0.30 to 0.31 LSB, together (INL up to 0.28 LSB);
+  the MSB cell's sizing against the trim step (the sign-off's pending
+  list, cal_floor).
