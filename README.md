@@ -277,7 +277,7 @@ and the SKY130 kit come with it; the Python packages are installed by
   release it at least a CLKC cycle after CLKC starts. Calibration takes 144
   CLKC cycles at NAVG = 0 (N = 1) and 1374 at NAVG = 1 (N = 16) from the first
   rising CLKC edge after the release; DONE rises then. ERR rises when a trim
-  code ended at either end of its range.
+  search ended at either end of its range.
 - Data: each cell's retiming latch is transparent while CLK is high and holds
   while it is low; the cells switch on the rising CLK edge. Change T and B
   only while CLK is low: launch them on the falling CLK edge. The setup and

@@ -36,7 +36,7 @@ the binary group (section 5).
 | IREF | in | reference current, 31.25 uA into the pin |
 | OUTP, OUTN | out | current outputs, each with 200 ohm to VDD inside the IP |
 | DONE | out | calibration finished |
-| ERR | out | a trim code ended at either end of its range |
+| ERR | out | a trim search ended at either end of its range |
 | VDD, VSS | supply | 1.71 to 1.89 V |
 
 The transistor-level top cell (cells/blucaldac.spice) also brings out the
