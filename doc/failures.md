@@ -801,10 +801,11 @@ name the run that made them; all are schematic simulations unless stated.
   (tt) and 46 uV (ff_hot) from the comparator's trip. Logic bench 34 of 34
   (its expected codes, schedule and stuck cases follow the new sequence;
   the noise case compares the MSB codes against the reference code found).
-  Bias recovery bench at tt with the new schedule (rounding units toggled
-  at the release, the swaps and the searches' ends): worst wait 0.0114 LSB
-  against 0.0105 with the earlier schedule run the same way (row 0.05);
-  not run at the other corners.
+  Bias recovery bench with the new schedule (rounding units toggled at the
+  release, the swaps and the searches' ends; signoff sim, samples 0): worst
+  wait 0.0114 LSB at tt against 0.0105 with the earlier schedule run the
+  same way, 0.0114 at ff_hot against 0.0113 in CI's run of commit 4f811fe
+  (row 0.05); not run at the other corners.
 - Open: with mismatch each residue is still the rounding of a 0.3 LSB step,
   up to (u_r + u_m) / 2, 0.30 to 0.31 LSB, together (INL up to 0.28 LSB);
   the MSB cell's sizing against the trim step (the sign-off's pending
