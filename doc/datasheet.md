@@ -195,7 +195,7 @@ each residue is that of rounding onto the trim codes themselves, r1 within
 half a reference step u_r, each r2k within half an MSB step u_m, and each MSB
 cell within (u_r + u_m) / 2, about 0.31 LSB, of BIN + 1 LSB (the dummy
 stands for the step from code 63 to 64). The rounding unit only sets where
-the rounding turns; it carries no current in use. Without mismatch all 15
+the rounding turns; it adds nothing to a cell in use. Without mismatch all 15
 MSB cells are alike, r2k is common too, and calibration leaves
 0.924 |r1 + r2| of endpoint INL.
 
