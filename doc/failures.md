@@ -784,7 +784,7 @@ name the run that made them; all are schematic simulations unless stated.
   comparator alone trips at -0.09 and -0.38 uV, comparator transfer
   bench); the rounding units, 0.475 to 0.481 of the MSB step and 0.507 to
   0.509 of the reference step, -0.004 (tt) and -0.005 (ff_hot). None was
-  cut: each is below the rounding by two orders, and the rounding units
+  cut: each is a thirtieth of the rounding or less, and the rounding units
   are drawn in the array.
 - Fix: the logic keeps each rounding unit on through its search and, after
   it, steps the code found up by one with the rounding unit off: the search
@@ -792,8 +792,8 @@ name the run that made them; all are schematic simulations unless stated.
   sections 4.2, 5). ERR now flags a search that ended at code 0 or full
   scale. Static bench without mismatch (signoff sim, samples 0): tt INL /
   DNL 0.043 / 0.046 LSB (0.108 / 0.115 before), reference code 67 for 66,
-  every MSB code 16 for 15 (the code found plus one), with
-  the codes used at 125 C, 1.71 V 0.045 LSB (0.195); ff_hot 0.032 / 0.035
+  every MSB code 16 for 15 (the code found plus one), with the codes used
+  at 125 C, 1.71 V 0.045 LSB (0.195); ff_hot 0.032 / 0.035
   LSB (0.170 / 0.182), codes 68 and 16 as before but the rounding units
   off, at -40 C, 1.71 V 0.185 LSB (0.330). Both now equal the figures
   before calibration; r1 + r2 = +0.0467 and +0.0348 LSB, the MSB cell's own
