@@ -249,8 +249,11 @@ nearer. With the earlier sequence the reference at ff_hot lay within
 comparator's trip, and the rounding unit added a whole half step to r1; now
 the nearest decision of each search lies 23 uV (tt) and 46 uV (ff_hot) from
 the trip. With mismatch each residue is still the rounding of a 0.3 LSB
-step; how the MSB cell is sized against the trim step is open (the
-sign-off's pending list, cal_floor).
+step, within the same bounds as before: static bench at tt, mismatch
+samples 1 and 2, INL 0.491 and 0.170 LSB after calibration against 0.136
+and 0.170 before; in sample 1 r1 is about -0.135 LSB and five MSB cells end
+a step below their mid code. How the MSB cell is sized against the trim
+step is open (the sign-off's pending list, cal_floor).
 
 ## 6. Design targets
 

@@ -806,11 +806,18 @@ name the run that made them; all are schematic simulations unless stated.
   wait 0.0114 LSB at tt against 0.0105 with the earlier schedule run the
   same way, 0.0114 at ff_hot against 0.0113 in CI's run of commit 4f811fe
   (row 0.05); not run at the other corners. With mismatch, static bench at
-  tt, signoff sim with samples 2, sample 2: reference code 63, every MSB
+  tt, signoff sim with samples 2: sample 2 reference code 63, every MSB
   code 16, INL / DNL 0.170 / 0.120 LSB after calibration as before it
-  (every MSB cell lay within half a step of BIN + 1 LSB at mid code, -0.091
-  to +0.117 LSB; the INL is the binary cells' own, -0.109 LSB on the 32 LSB
-  cell).
+  (every MSB cell within half a step of BIN + 1 LSB at mid code, -0.091 to
+  +0.117 LSB; the INL is the binary cells' own, -0.109 LSB on the 32 LSB
+  cell); sample 1 reference code 73, MSB cells 0, 7, 12, 13 and 14 at code
+  15, INL / DNL 0.491 / 0.262 LSB after calibration against 0.136 / 0.095
+  before (inl_stretch 0.5 met by 0.009): r1 is about -0.135 LSB, near its
+  half step, and those five cells, 0.029 to 0.087 LSB above BIN + 1 LSB at
+  mid code, end 0.237 to 0.261 LSB below it. The earlier sequence was not
+  run on these samples (CI's run of commit 4f811fe: worst of six at tt
+  0.337 LSB). With mismatch the new sequence only reshuffles the rounding,
+  whose bounds are those of the earlier one.
 - Open: with mismatch each residue is still the rounding of a 0.3 LSB step,
   up to (u_r + u_m) / 2, 0.30 to 0.31 LSB, together (INL up to 0.28 LSB);
   the MSB cell's sizing against the trim step (the sign-off's pending
