@@ -175,8 +175,14 @@ run` on a fresh clone with an empty HOME, 17.3 minutes in all): INL / DNL
 0.108 / 0.115 LSB after calibration and 0.043 / 0.046 before, gain error
 -0.181 %, calibration 14.43 us, reference code 66, every MSB code 15; 10.2,
 3.3 and 1.7 CPU-minutes for its three decks. Without mismatch calibration
-leaves more INL than it finds: the floor it leaves (rounded residues and
-what else) is the next design work.
+left more INL than it found: each rounding unit, switched on after its
+search, left the cells half a trim step off the codes they are sized for.
+The logic now rounds onto the trim codes (datasheet section 5): static
+bench without mismatch (signoff sim, samples 0) INL / DNL 0.043 / 0.046 LSB
+at tt and 0.032 / 0.035 at ff_hot, the figures before calibration,
+reference code 67 and 68, every MSB code 16; every other part of the floor
+stays within 0.008 LSB. How the MSB cell is sized against the trim step is
+the next design work.
 
 Comparator bench with the strobe: decision 1.59 / 2.33 / 1.12 ns (tt /
 ss_hot / ff_cold), Q and the latch static through two cycles with STB low
@@ -301,7 +307,7 @@ and the SKY130 kit come with it; the Python packages are installed by
   release it at least a CLKC cycle after CLKC starts. Calibration takes 144
   CLKC cycles at NAVG = 0 (N = 1) and 1374 at NAVG = 1 (N = 16) from the first
   rising CLKC edge after the release; DONE rises then. ERR rises when a trim
-  code ended at either end of its range.
+  search ended at either end of its range.
 - Data: each cell's retiming latch is transparent while CLK is high and holds
   while it is low; the cells switch on the rising CLK edge. Change T and B
   only while CLK is low: launch them on the falling CLK edge. The setup and
