@@ -237,7 +237,7 @@ datasheet section 6 fails), low (a bench or document fault).
        sections.
      - Reading of the tree (git grep).
 
-4. Review of the revision with every corner closed (R15 to R17)
+4. Review of the revision with every corner closed (R10 to R17)
 ---------------------------------------------------------------
 
 .. list-table::
@@ -249,6 +249,57 @@ datasheet section 6 fails), low (a bench or document fault).
      - severity
      - fix
      - covered by, result
+   * - R10
+     - Calibration makes the DAC less linear: each MSB cell's raw sigma
+       (0.08 LSB) is far below the trim step (0.3125 LSB), whose rounded
+       residue is up to half a step; without mismatch calibration left
+       0.108 (tt) and 0.170 LSB (ff_hot) of INL against 0.043 and 0.032
+       before it.
+     - high
+     - The floor without mismatch: the searches now round onto the trim
+       codes themselves (rounding unit on through each search, the code
+       found stepped up by one; datasheet section 5). The MSB sizing against
+       the trim step: the window of 0.25 to 0.5 LSB is out of reach without
+       a temperature drift that breaks inl_use; the unit copies with a
+       finer trim are the next revision, not drawn (doc/failures.md).
+     - Static bench without mismatch: INL after calibration 0.043 (tt) and
+       0.032 LSB (ff_hot), equal to before. With mismatch pending (cal_floor,
+       msb_sizing); cell output impedance bench (rows cell_rout_10mhz,
+       cell_rout_dc): 500 to 697 kohm at 10 MHz, 258 to 492 Mohm at DC.
+   * - R11
+     - Power-up: with IREF, CLKC and the release of RST_N by the rule of
+       use, the reference search decides on a bias still starting; the
+       reference code ends several LSB off.
+     - high
+     - A start-up device and a level-shifted loop node (first cut,
+       doc/failures.md) met the row at every corner but is held back by the
+       static bench's drift self-check.
+     - Power-up bench, project row powerup_decisions: pending (20.2 LSB at
+       tt, 23.1 at ss_cold on the present bias).
+   * - R12
+     - The IREF pin sits 0.14 V below VDD at ss_cold: a 1:1 kit PMOS
+       mirror feeding it delivers 9.35 % less than nominal.
+     - high
+     - A PMOS level shifter between the pin and the follower's gate (first
+       cut, with R11's, held back).
+     - IREF mirror bench, project row iref_mirror: pending (9.35 % at
+       ss_cold on the present bias).
+   * - R13
+     - N = 1 offered as an ordinary mode, while one comparison's noise is
+       as large as a trim step at the comparator.
+     - medium
+     - N = 16 (NAVG = 1) named as the mode of use, N = 1 as the test mode
+       that the transistor benches simulate (datasheet section 8, README).
+     - Reading of the datasheet and README. The noise figures: pending
+       (cmp_noise) until a bench prints them.
+   * - R14
+     - RST_N released inside a rising CLKC edge's recovery window can leave
+       the logic out of reset with every cell parked: the reference is
+       searched against nothing and DONE rises with ERR.
+     - high
+     - A two-flop reset synchronizer on CLKC (asynchronous assert,
+       synchronous release) with a reset test.
+     - pending (logic_flow).
    * - R15
      - The calibration transient clocked the comparator in all 144 CLKC
        cycles, 62 of them without a decision; at ff_cold its clock gate rang

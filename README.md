@@ -377,8 +377,19 @@ The DAC's benches simulate the drawn array from its extraction.
   run only as long as their figures need.
 - `make run` calibrates once at tt and shows its phases as it goes.
 
+- Each search now rounds onto the trim codes themselves (its rounding unit
+  on through the search, the code found stepped up by one): without mismatch
+  calibration leaves what it found.
+- New benches: the MSB cell's output impedance through its switch (rows
+  met at every corner on the extracted array), the IREF pin fed by a kit
+  PMOS mirror and the reference search from power-up (both rows pending on
+  the present bias; a first cut of the bias that meets both is held back,
+  doc/failures.md).
+- N = 16 is named as the mode of use, N = 1 as the test mode.
+
 Not met or not built yet, each with its reason in signoff/pending: the
 static bench's cost (14 to 22 CPU-minutes a run, 503 over 29 runs, against
-17 and 400; CI about 90 minutes against 70); the model and the agree figure;
-the logic's flow; the edge runs. Design failures met on the way, with cause and fix, are
+17 and 400; CI 85 minutes against 70); the IREF pin and the power-up (the
+bias's start-up); the MSB cells' sizing against the trim step; the model and
+the agree figure; the logic's flow; the edge runs. Design failures met on the way, with cause and fix, are
 in doc/failures.md; the review table is doc/design_review.rst.
