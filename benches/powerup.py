@@ -36,17 +36,8 @@ def event_rises():
 
 
 def clkc_lines():
-    """CLKC from t = 0: low, first rising edge at 50 ns, as in the static
-    bench; no breakpoints of its own."""
-    pts = ["0,0,"]
-    n_pulses = int(round((T_STOP - T_CLKC / 2) / T_CLKC)) + 1
-    for m in range(n_pulses):
-        tr = T_CLKC / 2 + m * T_CLKC
-        pts += [f"{tr:.6e},0,", f"{tr + S.T_RISE:.6e},1,",
-                f"{tr + T_CLKC / 2:.6e},1,", f"{tr + T_CLKC / 2 + S.T_EDGE:.6e},0,"]
-    pts.append(f"{T_STOP + 1e-6:.6e},0)")
-    return ["* CLKC: 0.5 ns rising and 1 ns falling edges; no breakpoints of its own",
-            S.wrap("BCLKC CLKC 0 V = {vdd}*pwl(time,", pts)]
+    """CLKC from t = 0 as in the static bench, through the reference search."""
+    return S.clkc_lines(int(round((T_STOP - T_CLKC / 2) / T_CLKC)) + 1, T_STOP)
 
 
 def clkc_corners():

@@ -192,8 +192,8 @@ def step_control(edges, corners=()):
     return lines
 
 
-def clkc_lines():
-    """CLKC as a B source of time, which sets no breakpoints: CLKC_PULSES
+def clkc_lines(n_pulses=CLKC_PULSES, t_stop=T_STOP):
+    """CLKC as a B source of time, which sets no breakpoints: n_pulses
     cycles, then low (the comparator idles and the logic with it after the
     edge that raises DONE). Breakpoints are set only at the corners of the
     rising edges where the logic's outputs change and of the falling edges
@@ -202,12 +202,12 @@ def clkc_lines():
     and in those cycles STB is low, so CLKC reaches only the logic's counters
     and the comparator's clock gate, which STB holds."""
     pts = ["0,0,"]
-    for m in range(CLKC_PULSES):
+    for m in range(n_pulses):
         tr = T_CLKC / 2 + m * T_CLKC
         pts += [f"{tr:.6e},0,", f"{tr + T_RISE:.6e},1,",
                 f"{tr + T_CLKC / 2:.6e},1,", f"{tr + T_CLKC / 2 + T_EDGE:.6e},0,"]
     # pwl() of a B source extrapolates its last segment: end on a flat one
-    pts.append(f"{T_STOP + 1e-6:.6e},0)")
+    pts.append(f"{t_stop + 1e-6:.6e},0)")
     return ["* CLKC: 0.5 ns rising and 1 ns falling edges; no breakpoints of its own",
             wrap("BCLKC CLKC 0 V = {vdd}*pwl(time,", pts)]
 

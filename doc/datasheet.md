@@ -379,3 +379,19 @@ Development runs of the cell_rout bench, schematic with the extracted array,
 no mismatch, 0.4 to 0.5 CPU-minutes a corner. The phase at 10 MHz is -89.5
 to -89.7 degrees: the cell looks like 23 to 32 fF there, most of it the
 switch's own drain; on the schematic alone (no S lines) tt gives 778 kohm.
+
+### 10.3 IREF mirror and power-up benches
+
+The IREF mirror bench feeds the IREF pin from a 1:1 kit PMOS mirror (w =
+40, l = 1) from VDD whose diode takes an ideal 31.25 uA, with the bias and
+both source arrays at their operating point, and prints the current it
+delivers against nominal and the pin's voltage below VDD (row iref_mirror,
+1 %). The power-up bench runs the whole DAC twice through the reference
+search only (7 decisions, E17 to E23 of section 5): once from an operating
+point with IREF = 0, CLKC low and RST_N low, IREF and CLKC then started
+together at t = 0 and RST_N released 100 ns later, and once from a settled
+bias; it prints the largest difference between the two runs' decision
+inputs, each read 1 ns before its deciding edge as in the static bench, in
+LSB at the comparator's input (row powerup_decisions, 0.05 LSB). Both rows
+are missed by the present bias (section 4.6: no start-up; the pin at the
+follower's gate) and stand in the pending list with their figures.
