@@ -46,6 +46,55 @@ schematic throughout; none is from the model (not built). Each names its run.
 
 ### Sign-off run of this revision (extracted array)
 
+`bash .ci/run` on a clean clone of commit f2f35b6 with an empty HOME, all
+five corners, 6 fixed mismatch seeds a corner (each sample's
+static_figures.csv and the sign-off's values.csv; schematic with the
+extracted array): SIGNOFF OPEN in 93.3 minutes (5,596 s), every locked and
+project row met but those in signoff/pending (the model and agree rows, the
+IREF mirror and power-up rows). Worst of the six samples:
+
+| row (limit) | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| INL after calibration, LSB (<= 1.0) | 0.491 | 0.368 | 0.586 | 0.228 | 0.400 |
+| DNL after calibration, LSB (<= 0.75) | 0.262 | 0.294 | 0.282 | 0.261 | 0.286 |
+| INL with the codes used at the other temperature and supply, LSB (project row: 1.0) | 0.522 | 0.483 | 0.645 | 0.341 | 0.419 |
+| DNL the same, LSB (project row: 0.75) | 0.352 | 0.427 | 0.471 | 0.323 | 0.275 |
+| INL before calibration, LSB | 0.264 | 0.318 | 0.295 | 0.223 | 0.388 |
+| DNL before calibration, LSB | 0.281 | 0.279 | 0.253 | 0.232 | 0.480 |
+| calibration time, us (<= 20) | 14.43 | 14.43 | 14.43 | 14.43 | 14.43 |
+| gain error after calibration, % (-2..2) | -0.15..0.20 | -0.27..0.16 | -0.38..0.32 | -0.27..0.16 | -0.37..0.38 |
+| gain error before calibration, % | -0.15..0.20 | -0.26..0.16 | -0.38..-0.09 | -0.13..0.16 | 0.03..0.46 |
+| smallest trim-code margin (1/8 = 0.125 needed) | 0.42 | 0.43 | 0.40 | 0.41 | 0.43 |
+| decisions off one threshold, uV (project row: 10) | 0 | 0 | 0 | 0 | 0 |
+| settle, ns (<= 6) | 2.63 | 3.04 | 3.30 | 2.39 | 2.14 |
+| headroom source / cascode / switch, mV (>= 100) | 281 / 294 / 383 | 319 / 140 / 416 | 246 / 134 / 267 | 198 / 462 / 326 | 272 / 476 / 456 |
+| bias loop phase margin, deg (>= 60) | 97.7 | 103.0 | 96.1 | 92.5 | 98.1 |
+| bias recovery, worst wait, LSB (<= 0.05) | 0.0114 | 0.0107 | 0.0098 | 0.0114 | 0.0129 |
+| comparator decision, ns (<= 5) | 1.60 | 1.80 | 2.34 | 1.61 | 1.13 |
+| driver crossing, ns (<= 0.6) | 0.43 | 0.56 | 0.55 | 0.36 | 0.33 |
+| MSB cell output impedance at 10 MHz, kohm (project row: 100) | 619 | 697 | 655 | 500 | 595 |
+| the same at DC through its switch, Mohm (project row: 5) | 492 | 472 | 353 | 258 | 421 |
+| IREF from a kit PMOS mirror, % short (project row: 1; pending) | 3.24 | 9.35 | 4.41 | 1.46 | 2.77 |
+| reference decisions from power-up, LSB off a settled start (project row: 0.05; pending) | 20.3 | 23.2 | 21.8 | 4.05 | 15.0 |
+
+Power 4.95 mW at tt (<= 9); comparator offset sigma 0.92 mV at tt (<= 1.4);
+comparator transfer 0 decisions off one threshold in all 30 samples; the
+planted comparator fault caught; the drawn array's own configuration
+SIGNOFF PASS. Each search now rounds onto the trim codes (datasheet section
+5): in 12 of the 30 runs every MSB cell kept its mid code and the DAC its
+error before calibration, and in four more all 15 moved together by one
+code (the corner's MSB/LSB ratio), since the cells' own sigma (0.08 LSB)
+is a quarter of the trim step. Where the reference's residue splits them
+(tt sample 1: reference code 73, five cells at code 15), INL rises (0.491
+LSB against 0.136 before). The stretch row inl_stretch (0.5 LSB) is missed at
+ss_hot sample 5 (0.586 LSB), a note. The figures before calibration are
+those of the revision before, sample for sample. Every operating point of
+the run's decks converged by gmin stepping (in six states and
+other-temperature decks at ff only after the dynamic stepping failed, by true
+gmin stepping), none by a transient (the decks' logs).
+
+### Sign-off run of the strobe revision (extracted array)
+
 `bash .ci/run` on a clean clone of commit 4f811fe with an empty HOME, all
 five corners, 6 fixed mismatch seeds a corner (each
 sample's static_figures.csv and each bench's log; schematic with the
@@ -96,57 +145,6 @@ sample 1 gives the CI run's figures within 0.00001 LSB (INL 0.277, inl_use
 0.317 LSB, reference code 71); sample 2 completes with every operating point
 converged (INL 0.183, DNL 0.130, inl_use 0.177 LSB, reference code 59, 0 uV
 of overlap); 20.7 and 20.5 CPU-minutes (12.3 / 6.7 / 1.7).
-
-### Sign-off run of the revision before (extracted array)
-
-`bash .ci/run` on a clean clone of commit 4820211 with an empty HOME, all
-five corners, 6 fixed mismatch seeds a corner (each sample's
-static_figures.csv; schematic with the extracted array), 99.5 minutes (5973
-s). Worst of the six samples:
-
-| row (limit) | tt | ss_cold | ss_hot | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| INL after calibration, LSB (<= 1.0) | 0.351 | 0.334 | 0.384 | 0.599 | 0.712 |
-| DNL after calibration, LSB (<= 0.75) | 0.298 | 0.299 | 0.230 | 0.243 | 0.289 |
-| INL with the codes used at the other temperature and supply, LSB (project row: 1.0) | 0.404 | 0.332 | 0.374 | 0.593 | 0.696 |
-| DNL the same, LSB (project row: 0.75) | 0.311 | 0.441 | 0.301 | 0.440 | 0.422 |
-| INL before calibration, LSB | 0.264 | 0.318 | 0.295 | 0.224 | 0.388 |
-| DNL before calibration, LSB | 0.281 | 0.279 | 0.253 | 0.232 | 0.480 |
-| calibration time, us (<= 20) | 14.43 | 14.43 | 14.43 | 14.43 | 14.43 |
-| gain error after calibration, % (-2..2) | -0.38..0.35 | -0.48..0.36 | -0.27..0.09 | -0.27..0.29 | -0.36..0.22 |
-| gain error before calibration, % | -0.15..0.20 | -0.26..0.16 | -0.38..-0.09 | -0.13..0.16 | 0.03..0.46 |
-| smallest trim-code margin (1/8 = 0.125 needed) | 0.41 | 0.42 | 0.40 | 0.40 | 0.43 |
-| decisions off one threshold, uV (project row: 10) | 0 | 0 | 0 | 0.45 | 0.11 |
-| settle, ns (<= 6) | 2.63 | 3.04 | 3.30 | 2.39 | 2.14 |
-| headroom source / cascode / switch, mV (>= 100) | 281 / 294 / 383 | 319 / 140 / 416 | 246 / 134 / 267 | 198 / 462 / 326 | 272 / 476 / 456 |
-| bias loop phase margin, deg (>= 60) | 97.7 | 103.0 | 96.1 | 92.5 | 98.1 |
-| bias recovery, worst wait, LSB (<= 0.05) | 0.0105 | 0.0097 | 0.0091 | 0.0113 | 0.0119 |
-| comparator decision, ns (<= 5) | 1.53 | 1.64 | 2.29 | 1.59 | 1.06 |
-
-The codes used at the other temperature and supply: 125 C, 1.71 V for the
-codes found at tt and ff_cold; 125 C, 1.89 V for ss_cold; -40 C, 1.89 V for
-ss_hot; -40 C, 1.71 V for ff_hot. Power 4.95 mW at tt (<= 9); comparator
-offset sigma 1.01 mV at tt (<= 1.4); comparator transfer 0 decisions off one
-threshold in all 30 samples; the planted comparator fault caught. The drawn
-array's own configuration: SIGNOFF PASS (DRC, LVS, extraction, its row, its
-planted fault). The run ended in SIGNOFF FAIL on one item only: the pending
-row of the decisions' overlap, under which nothing failed any more (the
-sign-off asks for such a row to go); it is gone from signoff/pending since.
-Calibration lowers INL in some samples and raises it in others (worst over a
-corner 0.712 LSB after against 0.388 before, ff_cold): the trim step is
-0.3125 LSB, and at these matching levels the rounded residues of the 16
-searches (up to half a step each; the reference's common to all 15 MSB
-cells, datasheet section 5) are of the size of the cells' own errors before
-calibration. Not analysed further in this revision. The stretch row inl_stretch
-(0.5 LSB) was missed at ff_hot and ff_cold (0.712 LSB at ff_cold sample 6,
-best-fit 0.440), a note.
-
-After that run the layout script sorts the extraction's wiring capacitors:
-their order changed from build to build and, at the simulator's Newton
-tolerance, moved one sample's codes by one (doc/failures.md). A decision
-within a few uV of its threshold can go either way between revisions; the
-strobe of this revision changed the comparator's own mismatch draws, and the
-trim codes of several samples moved by a step.
 
 ### Development runs of this revision (one run each)
 
@@ -212,35 +210,47 @@ most) and with CAL = 0 (comparator bench, schematic, 10 ps steps).
 
 ### Run time (one ngspice thread a run)
 
-CI's run of commit 4f811fe (clean clone, 8 cores): the static bench's own
-CPU-minutes of each run (calibration transient / static states with both
-trim sets / the found trims at the other temperature and supply): tt 9.7 to
-9.8 / 2.9 to 3.2 / 1.5 to 1.7, 14.2 to 14.6 in all; ss_cold 14.8 to 17.7;
-ss_hot 16.2 to 17.8; ff_hot 17.3 to 18.0 (its other temperature is -40 C, 3.0
-to 3.2); ff_cold 20.9 to 21.8 (13.0 to 13.7 / 6.3 to 7.1 / 1.4 to 1.7; sample
-2 hung, above). 503 CPU-minutes over the 29 runs that finished, against 650
-for 30 runs in the revision before, with the figures before calibration now
-at every corner.
+CI's run of this revision (commit f2f35b6, clean clone, 8 cores, empty
+HOME): 93.3 minutes. The static bench's own CPU-minutes of each run
+(calibration transient / static states with both trim sets / the found
+trims at the other temperature and supply): tt 12.0 to 12.3 / 3.7 / 1.9,
+17.6 to 17.9 in all; ss_cold 17.6 to 18.5; ss_hot 17.2 to 17.6; ff_hot 18.2
+to 19.9 (its other temperature is -40 C, 3.6 to 4.0); ff_cold 24.4 to 25.0
+(15.2 to 15.9 / 7.1 to 7.8 / 1.7 to 1.8): 581 CPU-minutes for the 30 runs.
+Deck 1 took as many Newton iterations as before (tt, six samples: 39,813
+to 40,685; 39,943 in the development run without mismatch) at about 18 ms
+an iteration against about 15 in the run of 4f811fe: the machine ran
+slower that day, and the run took 8 minutes more than the landing run of
+the revision before.
+
+CI's run of commit 4f811fe: tt 9.7 to 9.8 / 2.9 to 3.2 / 1.5 to 1.7, 14.2
+to 14.6 in all; ss_cold 14.8 to 17.7; ss_hot 16.2 to 17.8; ff_hot 17.3 to
+18.0; ff_cold 20.9 to 21.8 (13.0 to 13.7 / 6.3 to 7.1 / 1.4 to 1.7; sample
+2 hung): 503 CPU-minutes over the 29 runs that finished, against 650 for
+30 runs in the revision before it.
 
 Every bench, summed over its runs: wall minutes of each one-thread run from
 its files' times, eight runs at once, so close to its CPU-minutes; CI's runs
-of commits 4820211 (before) and 4f811fe (after):
+of commits 4820211, 4f811fe and f2f35b6:
 
-| bench | runs | before | after |
-|---|---|---|---|
-| static | 30 | 650 | 561 (with the hung run) |
-| settle | 5 | 43.0 | 17.5 |
-| bias recovery | 5 | 21.5 | 17.8 |
-| power | 1 | 17.2 | 4.3 |
-| comparator | 5 | 14.3 | 4.8 |
-| trim Monte Carlo | 45 | 14.2 | 1.2 |
-| comparator transfer | 30 | 5.6 | 4.8 |
-| comparator offset | 20 | 2.5 | 2.1 |
-| driver | 5 | 2.4 | 3.1 |
-| headroom | 5 | 1.9 | 3.1 |
-| bias loop | 5 | 0.6 | 1.0 |
-| logic | 1 | 0.1 | 0.2 |
-| all | | 773 | 621 |
+| bench | runs | 4820211 | 4f811fe | f2f35b6 |
+|---|---|---|---|---|
+| static | 30 | 650 | 561 (with the hung run) | 619 |
+| settle | 5 | 43.0 | 17.5 | 20.7 |
+| bias recovery | 5 | 21.5 | 17.8 | 20.7 |
+| power | 1 | 17.2 | 4.3 | 5.4 |
+| comparator | 5 | 14.3 | 4.8 | 5.6 |
+| trim Monte Carlo | 45 | 14.2 | 1.2 | 1.5 |
+| comparator transfer | 30 | 5.6 | 4.8 | 6.3 |
+| comparator offset | 20 | 2.5 | 2.1 | 2.9 |
+| driver | 5 | 2.4 | 3.1 | 3.7 |
+| headroom | 5 | 1.9 | 3.1 | 3.7 |
+| bias loop | 5 | 0.6 | 1.0 | 1.0 |
+| logic | 1 | 0.1 | 0.2 | 0.2 |
+| cell output impedance | 5 | | | 2.3 |
+| IREF mirror | 5 | | | 0.5 |
+| power-up | 5 | | | 14.2 |
+| all | | 773 | 621 | 708 |
 
 The array's own sign-off ran beside it. All other runs of 4f811fe had ended
 about 77 minutes after the start; the run was stopped after 109 minutes,
@@ -388,8 +398,8 @@ The DAC's benches simulate the drawn array from its extraction.
 - N = 16 is named as the mode of use, N = 1 as the test mode.
 
 Not met or not built yet, each with its reason in signoff/pending: the
-static bench's cost (14 to 22 CPU-minutes a run, 503 over 29 runs, against
-17 and 400; CI 85 minutes against 70); the IREF pin and the power-up (the
+static bench's cost (17 to 25 CPU-minutes a run, 581 over 30 runs, against
+17 and 400; CI 93 minutes against 70); the IREF pin and the power-up (the
 bias's start-up); the MSB cells' sizing against the trim step; the model and
 the agree figure; the logic's flow; the edge runs. Design failures met on the way, with cause and fix, are
 in doc/failures.md; the review table is doc/design_review.rst.
