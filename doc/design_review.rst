@@ -237,7 +237,7 @@ datasheet section 6 fails), low (a bench or document fault).
        sections.
      - Reading of the tree (git grep).
 
-4. Review of the revision with every corner closed (R10 to R17)
+4. Review of the revision with every corner closed (R10 to R18)
 ---------------------------------------------------------------
 
 .. list-table::
@@ -267,9 +267,9 @@ datasheet section 6 fails), low (a bench or document fault).
        msb_sizing); cell output impedance bench (rows cell_rout_10mhz,
        cell_rout_dc): 500 to 697 kohm at 10 MHz, 258 to 492 Mohm at DC.
    * - R11
-     - Power-up: with IREF, CLKC and the release of RST_N by the rule of
-       use, the reference search decides on a bias still starting; the
-       reference code ends several LSB off.
+     - Power-up: with IREF and CLKC started together and RST_N released a
+       CLKC cycle later, the reference search decides on a bias still
+       starting; the reference code ends several LSB off.
      - high
      - A start-up device and a level-shifted loop node (first cut,
        doc/failures.md) met the row at every corner but is held back by the
@@ -329,3 +329,10 @@ datasheet section 6 fails), low (a bench or document fault).
      - The agree row is judged inside the static bench from its own
        calibration (figure static.agree_inl_diff_lsb).
      - pending (blucaldac:spec:agree) until the model exists.
+   * - R18
+     - The rules of use promised calibration from power-up and omitted
+       RST_N's setup time to CLKC.
+     - medium
+     - Datasheet sections 2, 5, 8 and README: release with setup time;
+       calibration from power-up stated as not working.
+     - Reading; pending (powerup_decisions).

@@ -313,11 +313,19 @@ and the SKY130 kit come with it; the Python packages are installed by
 - Supply 1.71 to 1.89 V; IREF 31.25 uA into the IREF pin (1 LSB = IREF/16).
   The pin sits 0.12 V (ss, 1.71 V, -40 C) to 0.6 V below VDD. OUTP and OUTN
   each carry 200 ohm to VDD inside the IP.
-- Keep RST_N low until VDD is at least 1.71 V and IREF and CLKC (10 MHz) run;
-  release it at least a CLKC cycle after CLKC starts. Calibration takes 144
-  CLKC cycles at NAVG = 0 (N = 1) and 1374 at NAVG = 1 (N = 16) from the first
-  rising CLKC edge after the release; DONE rises then. ERR rises when a trim
-  search ended at either end of its range.
+- Keep RST_N low until VDD is at least 1.71 V and IREF and CLKC (10 MHz) run,
+  and release it with setup time to a rising CLKC edge: the logic has no reset
+  synchronizer. Calibration takes 144 CLKC cycles at NAVG = 0 (N = 1) and
+  1374 at NAVG = 1 (N = 16) from the first rising CLKC edge after the release;
+  DONE rises then. ERR rises when a trim search ended at either end of its
+  range.
+- Calibration from power-up does not work yet. With IREF and CLKC started
+  together and RST_N released a CLKC cycle later, the bias is still settling
+  through the reference search: its code ends far from a settled start's
+  (power-up bench at tt, which runs the reference search only: 20.3 LSB off,
+  code 97 for 67), every MSB cell's trim follows it, so INL and DNL after
+  calibration fail. No release time that calibrates correctly from power-up
+  has been established (pending powerup_decisions).
 - Data: each cell's retiming latch is transparent while CLK is high and holds
   while it is low; the cells switch on the rising CLK edge. Change T and B
   only while CLK is low: launch them on the falling CLK edge. The setup and

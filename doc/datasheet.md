@@ -31,7 +31,7 @@ the binary group (section 5).
 | B[5:0] | in | six LSBs, binary (cells 16..21) |
 | CLK | in | DAC clock, 100 MHz; the cells switch on its rising edge |
 | CLKC | in | calibration clock, 10 MHz |
-| RST_N | in | calibration reset, active low; its release starts calibration |
+| RST_N | in | calibration reset, active low; its release starts calibration and must be synchronous to CLKC, with setup time to a rising edge (section 8) |
 | NAVG | in | comparisons a trim decision: 0 gives N = 1, 1 gives N = 16 |
 | IREF | in | reference current, 31.25 uA into the pin |
 | OUTP, OUTN | out | current outputs, each with 200 ohm to VDD inside the IP |
@@ -169,7 +169,8 @@ of steps 2, 4 and 5.
 1. Reset (RST_N low): CAL = 1, every cell parked, trims at mid code, RND = 0,
    DONE = 0, ERR = 0. Reset may come at any time.
 2. At release: cells 15..22 enabled (reference to OUTN, binary group and dummy
-   to OUTP) and RND[15] = 1, then 16 cycles for the bias to start and settle.
+   to OUTP) and RND[15] = 1, then 16 cycles for the bias to settle; from
+   IREF = 0 they are too few (section 8).
 3. Reference search: 7 bits on TRIM_R, MSB first, each a majority of N
    comparisons (a tie of 8 in 16 counts as CMP = 0); then TRIM_R = the code
    found + 1 (held at 127) and RND[15] = 0.
@@ -284,9 +285,17 @@ not met or not built stands in signoff/pending.
 
 ## 8. Timing and rules of use
 
-- Keep RST_N low until VDD is at least 1.71 V and IREF and CLKC run; release
-  it at least one CLKC cycle after CLKC starts. DONE rises 144 CLKC cycles
-  (N = 1) or 1374 (N = 16) after the first rising CLKC edge after release.
+- Keep RST_N low until VDD is at least 1.71 V and IREF and CLKC run, and
+  release it with setup time to a rising CLKC edge: the logic has no reset
+  synchronizer. DONE rises 144 CLKC cycles (N = 1) or 1374 (N = 16) after the
+  first rising CLKC edge after release.
+- Calibration from power-up does not work yet. With IREF and CLKC started
+  together and RST_N released a CLKC cycle later, the bias is still settling
+  through the reference search: its code ends far from a settled start's
+  (power-up bench at tt, which runs the reference search only: 20.3 LSB off,
+  code 97 for 67), every MSB cell's trim follows it (section 5), so INL and
+  DNL after calibration fail. No release time that calibrates correctly from
+  power-up has been established (pending powerup_decisions).
 - The retiming latch is transparent while CLK is high and holds while it is
   low; the cells switch on the rising CLK edge. Change T and B only while CLK
   is low: launch them on the falling CLK edge.

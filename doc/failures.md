@@ -975,3 +975,22 @@ name the run that made them; all are schematic simulations unless stated.
   up to (u_r + u_m) / 2, 0.30 to 0.31 LSB, together (INL up to 0.28 LSB);
   the MSB cell's sizing against the trim step (the sign-off's pending
   list, cal_floor).
+
+## Rules of use promised a calibration from power-up (documents)
+- Seen: the datasheet (section 8) and the README told a user to release
+  RST_N one CLKC cycle after CLKC starts, IREF starting with CLKC, and
+  section 5 gave the 16 cycles after release "for the bias to start and
+  settle". The power-up bench (development run at tt, schematic with the
+  extracted array) shows that release deciding the reference on inputs
+  20.3 LSB off a settled start's, code 97 for 67. Neither document said that
+  RST_N's release needs setup time to a rising CLKC edge, which the logic's
+  own hazard comment asks for (no reset synchronizer, review table R14).
+- Cause: the rule was written for a settled bias; every transient bench
+  started from an operating point with IREF on until the power-up bench
+  came, and the documents were not brought in line with it. The reset's
+  setup time stood only in rtl/bcd_cal.sv.
+- Fix, documents only, the circuit unchanged: RST_N released with setup
+  time to a rising CLKC edge (datasheet sections 2 and 8, README);
+  calibration from power-up stated as not working, with no release time
+  established (section 8, pending powerup_decisions); step 2's 16 cycles
+  are for the bias to settle, too few from IREF = 0 (section 5).
