@@ -322,7 +322,8 @@ and the SKY130 kit come with it; the Python packages are installed by
 - Calibration from power-up does not work yet. With IREF and CLKC started
   together and RST_N released a CLKC cycle later, the bias is still settling
   through the reference search: its code ends far from a settled start's
-  (power-up bench at tt, which runs the reference search only: 20.3 LSB off,
+  (power-up bench, which runs the reference search only, at tt in a
+  development run on the schematic with the extracted array: 20.3 LSB off,
   code 97 for 67), every MSB cell's trim follows it, so INL and DNL after
   calibration fail. No release time that calibrates correctly from power-up
   has been established (pending powerup_decisions).
