@@ -93,6 +93,11 @@ the run's decks converged by gmin stepping (in six states and
 other-temperature decks at ff only after the dynamic stepping failed, by true
 gmin stepping), none by a transient (the decks' logs).
 
+CI's run of commit 2ddcd7c (clean clone, empty HOME, 8 cores), whose
+circuit, benches and logic are those of f2f35b6, gave every figure of this
+table and paragraph again, with SIGNOFF OPEN on the same pending rows, in
+39.6 minutes (2,378 s; "Run time").
+
 ### Sign-off run of the strobe revision (extracted array)
 
 `bash .ci/run` on a clean clone of commit 4f811fe with an empty HOME, all
@@ -210,8 +215,21 @@ most) and with CAL = 0 (comparator bench, schematic, 10 ps steps).
 
 ### Run time (one ngspice thread a run)
 
-CI's run of this revision (commit f2f35b6, clean clone, 8 cores, empty
-HOME): 93.3 minutes. The static bench's own CPU-minutes of each run
+CI's run of commit 2ddcd7c (clean clone, 8 cores, empty HOME): 39.6
+minutes. The static bench's own CPU-minutes of each run (calibration
+transient / states / other temperature and supply): tt 5.2 to 5.4 / 1.3 to
+1.7 / 0.6 to 0.8, 7.2 to 7.6 in all; ss_cold 7.3 to 7.9; ss_hot 7.1 to 8.5;
+ff_hot 8.9 to 9.4; ff_cold 9.6 to 10.6 (5.8 to 6.7 / 2.7 to 3.3 / 0.6 to
+0.8): 254 CPU-minutes for the 30 runs. Deck 1 at tt sample 1 took 40,598
+Newton iterations, as many as in the run of f2f35b6, at about 7.7 ms an
+iteration against about 18 there: the same work ran 2.3 times faster on
+this machine that day, so the targets of 70 minutes, 400 and 17
+CPU-minutes, and 520 wall-minutes of every bench, were met in this run and
+missed in the run of f2f35b6 and in the landing run of commit 233f2b3
+(90.3 minutes).
+
+CI's run of commit f2f35b6 (clean clone, 8 cores, empty HOME): 93.3
+minutes. The static bench's own CPU-minutes of each run
 (calibration transient / static states with both trim sets / the found
 trims at the other temperature and supply): tt 12.0 to 12.3 / 3.7 / 1.9,
 17.6 to 17.9 in all; ss_cold 17.6 to 18.5; ss_hot 17.2 to 17.6; ff_hot 18.2
@@ -231,33 +249,34 @@ to 14.6 in all; ss_cold 14.8 to 17.7; ss_hot 16.2 to 17.8; ff_hot 17.3 to
 
 Every bench, summed over its runs: wall minutes of each one-thread run from
 its files' times, eight runs at once, so close to its CPU-minutes; CI's runs
-of commits 4820211, 4f811fe and f2f35b6:
+of commits 4820211, 4f811fe, f2f35b6 and 2ddcd7c:
 
-| bench | runs | 4820211 | 4f811fe | f2f35b6 |
-|---|---|---|---|---|
-| static | 30 | 650 | 561 (with the hung run) | 619 |
-| settle | 5 | 43.0 | 17.5 | 20.7 |
-| bias recovery | 5 | 21.5 | 17.8 | 20.7 |
-| power | 1 | 17.2 | 4.3 | 5.4 |
-| comparator | 5 | 14.3 | 4.8 | 5.6 |
-| trim Monte Carlo | 45 | 14.2 | 1.2 | 1.5 |
-| comparator transfer | 30 | 5.6 | 4.8 | 6.3 |
-| comparator offset | 20 | 2.5 | 2.1 | 2.9 |
-| driver | 5 | 2.4 | 3.1 | 3.7 |
-| headroom | 5 | 1.9 | 3.1 | 3.7 |
-| bias loop | 5 | 0.6 | 1.0 | 1.0 |
-| logic | 1 | 0.1 | 0.2 | 0.2 |
-| cell output impedance | 5 | | | 2.3 |
-| IREF mirror | 5 | | | 0.5 |
-| power-up | 5 | | | 14.2 |
-| all | | 773 | 621 | 708 |
+| bench | runs | 4820211 | 4f811fe | f2f35b6 | 2ddcd7c |
+|---|---|---|---|---|---|
+| static | 30 | 650 | 561 (with the hung run) | 619 | 264 |
+| settle | 5 | 43.0 | 17.5 | 20.7 | 8.6 |
+| bias recovery | 5 | 21.5 | 17.8 | 20.7 | 8.7 |
+| power | 1 | 17.2 | 4.3 | 5.4 | 2.1 |
+| comparator | 5 | 14.3 | 4.8 | 5.6 | 1.9 |
+| trim Monte Carlo | 45 | 14.2 | 1.2 | 1.5 | 0.6 |
+| comparator transfer | 30 | 5.6 | 4.8 | 6.3 | 2.7 |
+| comparator offset | 20 | 2.5 | 2.1 | 2.9 | 1.2 |
+| driver | 5 | 2.4 | 3.1 | 3.7 | 1.6 |
+| headroom | 5 | 1.9 | 3.1 | 3.7 | 1.1 |
+| bias loop | 5 | 0.6 | 1.0 | 1.0 | 0.3 |
+| logic | 1 | 0.1 | 0.2 | 0.2 | 0.1 |
+| cell output impedance | 5 | | | 2.3 | 0.8 |
+| IREF mirror | 5 | | | 0.5 | 0.2 |
+| power-up | 5 | | | 14.2 | 6.3 |
+| all | | 773 | 621 | 708 | 300 |
 
 The array's own sign-off ran beside it. All other runs of 4f811fe had ended
 about 77 minutes after the start; the run was stopped after 109 minutes,
 without a verdict, on the hung ff_cold run. The landing run of commit
 a148bdc (the states decks' fix) passed in 85.4 minutes (5,122 s); its bench
-minutes are not on record. Over the 70-minute target, and the static bench
-over its 400 CPU-minutes and 17 a run: the static bench is 90 % of the sum,
+minutes are not on record. In the runs of 4820211, 4f811fe and f2f35b6
+over the 70-minute target, and the static bench over its 400 CPU-minutes
+and 17 a run: the static bench is 84 to 90 % of the sum,
 its calibration transient about two thirds of each static run (pending
 static_cost, with the six attempts of this revision).
 
@@ -322,11 +341,11 @@ and the SKY130 kit come with it; the Python packages are installed by
 - Calibration from power-up does not work yet. With IREF and CLKC started
   together and RST_N released a CLKC cycle later, the bias is still settling
   through the reference search: its code ends far from a settled start's
-  (power-up bench, which runs the reference search only, at tt in a
-  development run on the schematic with the extracted array: 20.3 LSB off,
-  code 97 for 67), every MSB cell's trim follows it, so INL and DNL after
-  calibration fail. No release time that calibrates correctly from power-up
-  has been established (pending powerup_decisions).
+  (power-up bench, which runs the reference search only, at tt in CI's run of
+  commit 2ddcd7c, schematic with the extracted array: 20.3 LSB off, code 97
+  for 67), every MSB cell's trim follows it, so INL and DNL after calibration
+  fail. No release time that calibrates correctly from power-up has been
+  established (pending powerup_decisions).
 - Data: each cell's retiming latch is transparent while CLK is high and holds
   while it is low; the cells switch on the rising CLK edge. Change T and B
   only while CLK is low: launch them on the falling CLK edge. The setup and
@@ -406,9 +425,11 @@ The DAC's benches simulate the drawn array from its extraction.
   doc/failures.md).
 - N = 16 is named as the mode of use, N = 1 as the test mode.
 
-Not met or not built yet, each with its reason in signoff/pending: the
-static bench's cost (17 to 25 CPU-minutes a run, 581 over 30 runs, against
-17 and 400; CI 93 minutes against 70); the IREF pin and the power-up (the
-bias's start-up); the MSB cells' sizing against the trim step; the model and
-the agree figure; the logic's flow; the edge runs. Design failures met on the way, with cause and fix, are
-in doc/failures.md; the review table is doc/design_review.rst.
+Not met or not built yet, each with its reason in signoff/pending: the static
+bench's cost (against 17 CPU-minutes a run, 400 over 30 runs and 70 minutes of
+CI: 7.1 to 10.6, 254 and 39.6 in CI's run of commit 2ddcd7c, 17.2 to 25.0, 581
+and 93.3 in that of f2f35b6, the same Newton iterations); the IREF pin and the
+power-up (the bias's start-up); the MSB cells' sizing against the trim step;
+the model and the agree figure; the logic's flow; the edge runs. Design
+failures met on the way, with cause and fix, are in doc/failures.md; the
+review table is doc/design_review.rst.

@@ -292,11 +292,11 @@ not met or not built stands in signoff/pending.
 - Calibration from power-up does not work yet. With IREF and CLKC started
   together and RST_N released a CLKC cycle later, the bias is still settling
   through the reference search: its code ends far from a settled start's
-  (power-up bench, which runs the reference search only, at tt in a
-  development run on the schematic with the extracted array: 20.3 LSB off,
-  code 97 for 67), every MSB cell's trim follows it (section 5), so INL and
-  DNL after calibration fail. No release time that calibrates correctly from
-  power-up has been established (pending powerup_decisions).
+  (power-up bench, which runs the reference search only, at tt in CI's run of
+  commit 2ddcd7c, schematic with the extracted array: 20.3 LSB off, code 97
+  for 67), every MSB cell's trim follows it (section 5), so INL and DNL after
+  calibration fail. No release time that calibrates correctly from power-up
+  has been established (pending powerup_decisions).
 - The retiming latch is transparent while CLK is high and holds while it is
   low; the cells switch on the rising CLK edge. Change T and B only while CLK
   is low: launch them on the falling CLK edge.

@@ -980,9 +980,9 @@ name the run that made them; all are schematic simulations unless stated.
 - Seen: the datasheet (section 8) and the README told a user to release
   RST_N one CLKC cycle after CLKC starts, IREF starting with CLKC, and
   section 5 gave the 16 cycles after release "for the bias to start and
-  settle". The power-up bench (development run at tt, schematic with the
-  extracted array) shows that release deciding the reference on inputs
-  20.3 LSB off a settled start's, code 97 for 67. Neither document said that
+  settle". The power-up bench (tt, development run and CI's run of commit
+  2ddcd7c, schematic with the extracted array) shows that release deciding
+  the reference on inputs 20.3 LSB off a settled start's, code 97 for 67. Neither document said that
   RST_N's release needs setup time to a rising CLKC edge, which the logic's
   own hazard comment asks for (no reset synchronizer, review table R14).
 - Cause: the rule was written for a settled bias; every transient bench
